@@ -1,0 +1,275 @@
+//! The alpha and beta MOSFET-only current dividers: two NMOS R-2R ladders of unit devices
+//! whose bit switches send each branch to sum or dump, in one mirrored row inside a p-tap ring.
+
+use anyhow::{ensure, Result};
+
+use crate::circuit::{Cell, Direction, Mos, MosKind, NetId, Signal};
+use crate::layout::mos::{self, SD_VIA_Y};
+use crate::layout::ring::{self, RING_WIDTH};
+use crate::layout::route::{Channel, Reach, Wire, TRACK_WIDTH};
+use crate::layout::{Layout, Rect};
+use crate::pdk::rules::*;
+use crate::pdk::{Layer, Nm};
+
+pub const MAX_BITS: u32 = 6;
+pub const UNIT_L: Nm = 2000;
+const WIDTH_PER_UA: Nm = 400; // unit width per uA of IREF, for an equal drop across the ladder
+const ROW_GAP: Nm = 480; // diffusion to diffusion
+const RING_CLEAR: Nm = 500; // ring met1 to the nearest device pad
+const TRACK_CLEAR: Nm = 500; // ring met1 to the first track's met1
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct DividerPair {
+    pub bits: u32,
+    pub unit: Mos,
+}
+
+/// One ladder as it was added to the cell: its devices in row order, and every net of its
+/// own in the order made. Net i of beta is the twin of net i of alpha.
+struct Ladder {
+    row: Vec<usize>,
+    nets: Vec<NetId>,
+}
+
+impl DividerPair {
+    /// The pair for `bits` bits fed with `iref` amperes.
+    pub fn new(bits: u32, iref: f64) -> Result<Self> {
+        Self::check_bits(bits)?;
+        Self::check_iref(iref)?;
+        let width = ((iref * 1e6 * WIDTH_PER_UA as f64 / 10.0).round() as Nm * 10).max(mos::MIN_WIDTH);
+        Ok(DividerPair {
+            bits,
+            unit: Mos {
+                kind: MosKind::Nfet,
+                w: width,
+                l: UNIT_L,
+                fingers: 1,
+            },
+        })
+    }
+
+    pub fn check_bits(bits: u32) -> Result<()> {
+        ensure!(
+            (1..=MAX_BITS).contains(&bits),
+            "a divider has 1 to {MAX_BITS} bits, not {bits}"
+        );
+        Ok(())
+    }
+
+    pub fn check_iref(iref: f64) -> Result<()> {
+        ensure!(
+            iref.is_finite() && (1e-6..=100e-6).contains(&iref),
+            "the dividers are drawn for 1 uA to 100 uA, not {} uA",
+            iref * 1e6
+        );
+        Ok(())
+    }
+
+    pub fn name(&self) -> String {
+        format!("mocd{}", self.bits)
+    }
+
+    pub fn build(&self) -> Result<Cell> {
+        let mut cell = Cell::new(
+            &self.name(),
+            &format!("alpha and beta MOSFET-only current dividers, {} bits", self.bits),
+        );
+
+        // PORTS
+        cell.port("ain", Direction::InOut, Signal::Analog);
+        cell.port("bin", Direction::InOut, Signal::Analog);
+        let sum = cell.port("sum", Direction::InOut, Signal::Analog);
+        let dump = cell.port("dump", Direction::InOut, Signal::Analog);
+        cell.port("ena", Direction::Input, Signal::Analog);
+        cell.port("enb", Direction::Input, Signal::Analog);
+        for side in ["a", "b"] {
+            for suffix in ["", "_n"] {
+                for bit in 0..self.bits {
+                    cell.port(&format!("{side}{bit}{suffix}"), Direction::Input, Signal::Digital);
+                }
+            }
+        }
+        let vss = cell.port("vss", Direction::Ground, Signal::Supply);
+
+        // DEVICES
+        let alpha = self.ladder(&mut cell, "a", sum, dump, vss);
+        let beta = self.ladder(&mut cell, "b", sum, dump, vss);
+        let dummy = |cell: &mut Cell, name: &str| cell.add_mos(name, self.unit, vss, vss, vss, vss);
+        let left = dummy(&mut cell, "XDUMMY_L");
+        let middle = dummy(&mut cell, "XDUMMY_M");
+        let right = dummy(&mut cell, "XDUMMY_R");
+
+        // ROW
+        // Beta is alpha reflected about the row centre: each pair of like devices shares
+        // the centroid, and the sum and dump wiring of one half mirrors the other.
+        let mut row: Vec<(usize, bool)> = vec![(left, false)];
+        row.extend(alpha.row.iter().map(|&d| (d, false)));
+        row.push((middle, false));
+        row.extend(beta.row.iter().rev().map(|&d| (d, true)));
+        row.push((right, true));
+        let pitch = mos::diffusion_length(self.unit.l, self.unit.fingers) + ROW_GAP;
+        for (slot, &(device, mirrored)) in row.iter().enumerate() {
+            let place = &mut cell.devices[device].place;
+            place.x = slot as Nm * pitch;
+            place.y = 0;
+            place.mirrored = mirrored;
+        }
+
+        cell.layout = self.draw(&cell, &alpha, &beta, vss)?;
+        Ok(cell)
+    }
+
+    /// Adds one ladder. Node k of the ladder carries bit (bits - 1 - k); the last node also
+    /// carries the terminating branch, which always goes to sum, so sum takes (b + 1) / 2^n.
+    fn ladder(&self, cell: &mut Cell, side: &str, sum: NetId, dump: NetId, vss: NetId) -> Ladder {
+        let upper = side.to_uppercase();
+        let input = cell.net(&format!("{side}in"));
+        let enable = cell.net(&format!("en{side}"));
+        let mut nets = vec![input, enable];
+        let mut row = Vec::new();
+        let mut node = input;
+        for k in 0..self.bits {
+            let bit = self.bits - 1 - k;
+            if k > 0 {
+                let next = cell.net(&format!("{side}_n{k}"));
+                nets.push(next);
+                row.push(cell.add_mos(&format!("X{upper}_S{k}"), self.unit, node, enable, next, vss));
+                node = next;
+            }
+            let leg = cell.net(&format!("{side}_l{bit}"));
+            let on = cell.net(&format!("{side}{bit}"));
+            let off = cell.net(&format!("{side}{bit}_n"));
+            nets.extend([leg, on, off]);
+            row.push(cell.add_mos(&format!("X{upper}_U{bit}"), self.unit, node, enable, leg, vss));
+            row.push(cell.add_mos(&format!("X{upper}_W{bit}S"), self.unit, leg, on, sum, vss));
+            row.push(cell.add_mos(&format!("X{upper}_W{bit}D"), self.unit, leg, off, dump, vss));
+        }
+        let leg = cell.net(&format!("{side}_lt"));
+        nets.push(leg);
+        row.push(cell.add_mos(&format!("X{upper}_UT"), self.unit, node, enable, leg, vss));
+        row.push(cell.add_mos(&format!("X{upper}_WT"), self.unit, leg, enable, sum, vss));
+        Ladder { row, nets }
+    }
+
+    fn draw(&self, cell: &Cell, alpha: &Ladder, beta: &Ladder, vss: NetId) -> Result<Layout> {
+        let mut layout = Layout::default();
+        let mut below = Vec::new();
+        let mut above = Vec::new();
+        let mut devices = Rect::new(0, 0, 0, 0);
+        for device in &cell.devices {
+            let geom = mos::draw(device, false)?;
+            below.extend(geom.below);
+            above.extend(geom.above);
+            let outline =
+                mos::outline(device.mos.l, device.mos.w, device.mos.fingers).shifted(device.place.x, device.place.y);
+            devices = devices.union(&outline);
+            layout.extend(geom.layout);
+        }
+
+        // SHARED IMPLANTS
+        let diffusion = Rect::new(devices.x0, 0, devices.x1, self.unit.w);
+        layout.add(Layer::Nsdm, diffusion.grow(SDM_ENCLOSURE), None);
+        layout.add(Layer::Lvtn, diffusion.grow(LVTN_GATE_ENCLOSURE), None);
+
+        // GUARD RING
+        let inner = devices.grow(RING_CLEAR);
+        layout.extend(ring::draw(inner, vss));
+        let outer = inner.grow(RING_WIDTH);
+        let ring_bottom = inner.y0 - RING_WIDTH / 2;
+        let ring_top = inner.y1 + RING_WIDTH / 2;
+        let clear = TRACK_CLEAR + TRACK_WIDTH / 2;
+
+        // CHANNELS
+        // Sources and drains are routed below the row, gates above. The alpha half is packed
+        // first, and each beta net then takes its alpha twin's track.
+        let below_channel = Channel {
+            first: outer.y0 - clear,
+            down: true,
+            left: outer.x0,
+            right: outer.x1,
+        };
+        let above_channel = Channel {
+            first: outer.y1 + clear,
+            down: false,
+            left: outer.x0,
+            right: outer.x1,
+        };
+        let mut wires_below = self.wires(cell, &below, alpha, beta, vss, ring_bottom);
+        let mut wires_above = self.wires(cell, &above, alpha, beta, vss, ring_top);
+        for (channel, wires) in [(&below_channel, &mut wires_below), (&above_channel, &mut wires_above)] {
+            let split = wires
+                .iter()
+                .position(|w| beta.nets.contains(&w.net))
+                .unwrap_or(wires.len());
+            let (first, rest) = wires.split_at_mut(split);
+            channel.assign(first);
+            for wire in rest.iter_mut() {
+                let index = beta.nets.iter().position(|&n| n == wire.net).unwrap_or(usize::MAX);
+                let twin = alpha.nets.get(index);
+                wire.track = first.iter().find(|w| Some(&w.net) == twin).and_then(|w| w.track);
+                ensure!(
+                    wire.track.is_some(),
+                    "{}: beta net {} has no alpha twin in its channel",
+                    cell.name,
+                    cell.nets[wire.net]
+                );
+            }
+            layout.extend(channel.draw(wires));
+        }
+        ensure!(
+            below.iter().all(|a| a.y == SD_VIA_Y),
+            "{}: the row is not level",
+            cell.name
+        );
+
+        layout.to_origin();
+        Ok(layout)
+    }
+
+    /// Every net that reaches the channel, with its risers: shared nets first, then alpha's,
+    /// then beta's. Ports run to the cell edge on their own ladder's side.
+    fn wires(
+        &self,
+        cell: &Cell,
+        access: &[mos::Access],
+        alpha: &Ladder,
+        beta: &Ladder,
+        vss: NetId,
+        ring_y: Nm,
+    ) -> Vec<Wire> {
+        let side = |net: NetId| {
+            if alpha.nets.contains(&net) {
+                1
+            } else if beta.nets.contains(&net) {
+                2
+            } else {
+                0
+            }
+        };
+        let mut nets: Vec<NetId> = Vec::new();
+        for a in access {
+            if !nets.contains(&a.net) {
+                nets.push(a.net);
+            }
+        }
+        nets.sort_by_key(|&net| side(net));
+
+        nets.into_iter()
+            .map(|net| {
+                let port = cell.is_port(net);
+                let reach = match (port, side(net)) {
+                    (false, _) => Reach::Span,
+                    (true, 1) => Reach::Left,
+                    (true, 2) => Reach::Right,
+                    (true, _) => Reach::Both,
+                };
+                let mut wire = Wire::new(net, reach, port);
+                wire.points = access.iter().filter(|a| a.net == net).map(|a| (a.x, a.y)).collect();
+                if net == vss {
+                    wire.fixed_y = Some(ring_y);
+                }
+                wire
+            })
+            .collect()
+    }
+}

@@ -1,0 +1,152 @@
+//! The typed description that every writer reads: devices, nets, placed instances and cells.
+
+use crate::layout::Layout;
+use crate::pdk::{self, Nm};
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum MosKind {
+    Nfet,
+    Pfet,
+}
+
+impl MosKind {
+    pub fn model(self) -> &'static str {
+        match self {
+            MosKind::Nfet => pdk::NFET_LVT,
+            MosKind::Pfet => pdk::PFET_LVT,
+        }
+    }
+}
+
+/// A transistor of the kit's low-threshold family. `w` is the width of one finger.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Mos {
+    pub kind: MosKind,
+    pub w: Nm,
+    pub l: Nm,
+    pub fingers: u32,
+}
+
+impl Mos {
+    pub fn total_width(&self) -> Nm {
+        self.w * self.fingers as Nm
+    }
+}
+
+pub type NetId = usize;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Direction {
+    Input,
+    Output,
+    InOut,
+    Ground,
+}
+
+/// How a port is used, for the abstract.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Signal {
+    Analog,
+    Digital,
+    Supply,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Port {
+    pub net: NetId,
+    pub direction: Direction,
+    pub signal: Signal,
+}
+
+/// Lower-left corner of the device's diffusion in the cell, and whether it is drawn mirrored in x.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub struct Placement {
+    pub x: Nm,
+    pub y: Nm,
+    pub mirrored: bool,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct MosInstance {
+    pub name: String,
+    pub mos: Mos,
+    pub drain: NetId,
+    pub gate: NetId,
+    pub source: NetId,
+    pub bulk: NetId,
+    pub place: Placement,
+}
+
+impl MosInstance {
+    pub fn is_dummy(&self) -> bool {
+        self.drain == self.gate && self.gate == self.source && self.source == self.bulk
+    }
+}
+
+#[derive(Clone, Debug, Default)]
+pub struct Cell {
+    pub name: String,
+    pub about: String,
+    pub nets: Vec<String>,
+    pub ports: Vec<Port>,
+    pub devices: Vec<MosInstance>,
+    pub layout: Layout,
+}
+
+impl Cell {
+    pub fn new(name: &str, about: &str) -> Self {
+        Cell {
+            name: name.to_string(),
+            about: about.to_string(),
+            ..Default::default()
+        }
+    }
+
+    /// The net of this name, made if it is new.
+    pub fn net(&mut self, name: &str) -> NetId {
+        if let Some(id) = self.find_net(name) {
+            return id;
+        }
+        self.nets.push(name.to_string());
+        self.nets.len() - 1
+    }
+
+    pub fn find_net(&self, name: &str) -> Option<NetId> {
+        self.nets.iter().position(|n| n == name)
+    }
+
+    pub fn port(&mut self, name: &str, direction: Direction, signal: Signal) -> NetId {
+        let net = self.net(name);
+        assert!(
+            self.ports.iter().all(|p| p.net != net),
+            "port {name} declared twice in {}",
+            self.name
+        );
+        self.ports.push(Port { net, direction, signal });
+        net
+    }
+
+    pub fn is_port(&self, net: NetId) -> bool {
+        self.ports.iter().any(|p| p.net == net)
+    }
+
+    /// Adds a device and returns its index.
+    #[allow(clippy::too_many_arguments)]
+    pub fn add_mos(&mut self, name: &str, mos: Mos, drain: NetId, gate: NetId, source: NetId, bulk: NetId) -> usize {
+        assert!(
+            self.devices.iter().all(|d| d.name != name),
+            "device {name} added twice to {}",
+            self.name
+        );
+        self.devices.push(MosInstance {
+            name: name.to_string(),
+            mos,
+            drain,
+            gate,
+            source,
+            bulk,
+            place: Placement::default(),
+        });
+        self.devices.len() - 1
+    }
+}

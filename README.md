@@ -1,0 +1,63 @@
+# raisize
+
+raisize turns a specification into sized and laid-out SKY130 cells at 1.2 V, drawn from
+`nfet_01v8_lvt` and `pfet_01v8_lvt`. Its first block is the digitally programmable current Schmitt
+trigger of "A Digitally Programmable Current Schmitt-Trigger" (W. Prodanov and M. C. Schneider).
+One typed description of each cell feeds three writers: SPICE for the schematic, GDS for the layout
+and LEF for the abstract. Every device, tap and wire is drawn by raisize; no kit cell or PCell is
+used.
+
+## Set-up
+
+    make          # builds raisize and writes every view under build/
+    make test     # cargo tests, then the sign-off
+
+These two commands are the whole set-up. They need:
+
+- Rust with cargo (the crates come from crates.io; `Cargo.lock` is kept),
+- the SKY130 process kit under `$PDK_ROOT` (sky130A),
+- ngspice, Magic, netgen and KLayout on the path,
+- `signoff`, the sign-off command that judges the built views: DRC, LVS, extraction, the LEF
+  abstract, the specification's rows on the extracted netlists at every corner, and the planted
+  faults.
+
+`.ci/run` installs what is missing and runs `make test` the same way.
+
+## Sign-off
+
+`signoff run signoff/schmitt.toml` ends with a verdict line. Only a last line of `SIGNOFF PASS`
+means the block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`; CI accepts it, and the release does not. `SIGNOFF FAIL` fails CI.
+
+`signoff/pending` holds one row for each item that is not met or not built yet, as a key and a
+reason:
+
+    schmitt:spec:*          every row stays open until the laid-out block meets it after extraction
+    unbuilt:cell:a1         A1 is not laid out yet
+
+Keys of the form `NAME:CHECK:ITEM` are sign-off items (`*` matches any); signoff still runs and
+prints them, but their failure does not fail the run. Keys starting with `unbuilt:` name cells,
+checks, studies, faults and views that do not exist yet. A row is removed once nothing fails under
+it. The list is empty only when the whole specification is built and met.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `raisize schmitt --iref 10u --bits 3 --out build/` | writes the cells of the Schmitt trigger under `build/schmitt/` as `.spice`, `.gds` and `.lef` |
+
+The Schmitt trigger's cells so far:
+
+| cell | contents |
+|---|---|
+| `mocd3` | the alpha and beta MOSFET-only current dividers, two 3-bit NMOS ladders in one mirrored row of unit devices inside a p-tap guard ring |
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `src/` | the description (`circuit.rs`), SKY130 layers and rules (`pdk/`), generators (`layout/`), writers (`write/`) and blocks (`blocks/`) |
+| `benches/` | ngspice testbenches that signoff runs on the extracted netlists |
+| `signoff/` | the sign-off configuration, the copied limits and the pending list |
+| `doc/` | the design review table and reports |
+| `tests/` | cargo tests, their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
