@@ -17,13 +17,13 @@ pub fn netlist(cell: &Cell) -> String {
         let mos = device.mos;
         let fingers = mos.fingers as i64;
 
-        // Source and drain columns alternate, a source first. The perimeter leaves out the
-        // edges that face a gate.
+        // Source and drain columns alternate, a source first. Each column's perimeter is
+        // counted whole, as Magic extracts it.
         let (mut area, mut perimeter) = ([0i64; 2], [0i64; 2]);
         for column in 0..=fingers {
             let terminal = (column % 2) as usize;
             area[terminal] += SD_WIDTH * mos.w;
-            perimeter[terminal] += 2 * SD_WIDTH + if column == 0 || column == fingers { mos.w } else { 0 };
+            perimeter[terminal] += 2 * (SD_WIDTH + mos.w);
         }
         writeln!(
             out,
