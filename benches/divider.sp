@@ -37,6 +37,9 @@ alter ia dc = 10u
 alter vena dc = $level
 dc vcode 0 7 1
 let error = (-i(vsum) - (v(code) + 1) * lsb) / lsb
+let drop = 1000 * (v(sum) - v(ain))
+let worst = vecmax(drop)
+echo "drop_mv = $&worst"
 let k = 0
 while k < 8
   let e = error[k]
@@ -51,6 +54,9 @@ alter ib dc = 10u
 alter venb dc = $level
 dc vcode 0 7 1
 let error = (i(vsum) - (v(code) + 1) * lsb) / lsb
+let drop = 1000 * (v(bin) - v(sum))
+let worst = vecmax(drop)
+echo "drop_mv = $&worst"
 let k = 0
 while k < 8
   let e = error[k]
