@@ -3,7 +3,7 @@ RAISIZE := target/release/raisize
 IREF ?= 10u
 BITS ?= 3
 
-.PHONY: all layout test signoff clean
+.PHONY: all layout test signoff clean study-charge
 
 all: layout
 
@@ -20,3 +20,27 @@ signoff: layout
 
 clean:
 	rm -rf build
+
+# STUDIES
+PDK_ROOT ?= /opt/pdk
+STUDY_CORNERS := tt/27/1.2 ss/125/1.08 ff/-40/1.32 sf/-40/1.08 fs/-40/1.08
+
+# Each run folder gets the kit's start-up file, the corner and a copy of the netlist it simulated.
+# ngspice -b exits 0 after most deck errors, so the log is checked as well.
+study-charge: layout
+	signoff extract signoff/schmitt.toml mocd3
+	@set -e; for corner in $(STUDY_CORNERS); do \
+	  set -- $$(echo $$corner | tr / ' '); \
+	  dir=build/study/divider_charge/$$1; \
+	  rm -rf $$dir; mkdir -p $$dir; \
+	  cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit $$dir/.spiceinit; \
+	  cp build/extracted/mocd3.spice $$dir/; \
+	  printf '.lib %s %s\n.param vdd = %s\n.temp %s\n' \
+	    $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$1 $$3 $$2 > $$dir/corner.spice; \
+	  (cd $$dir && ngspice -b $(CURDIR)/benches/study/divider_charge.sp > ngspice.log 2>&1) \
+	    || { echo "$$1: ngspice failed, see $$dir/ngspice.log"; exit 1; }; \
+	  if grep -qiE 'error|failed' $$dir/ngspice.log \
+	    || [ $$(grep -cE '^q_\w+ = -?[0-9]' $$dir/ngspice.log) -ne 12 ]; then \
+	    echo "$$1: figures missing, see $$dir/ngspice.log"; exit 1; fi; \
+	  grep -E '^q_' $$dir/ngspice.log | sed "s/^/$$1 /"; \
+	done

@@ -83,3 +83,82 @@ means that the part the finding concerns does not exist; that part has its row o
      - The budget includes the PMOS reference branch, A3 and the replica servos: 103 uA at tt
        against 120 uA.
      - Not built yet (``schmitt:spec:supply_current``).
+
+Second review of the plan
+-------------------------
+
+A second review read the plan and the specification and raised three cases. The first two were
+checked against the plan's own figures by arithmetic and hold; they were not simulated, because A1,
+M3 and their benches do not exist yet. The third concerns the divider cell, which exists, and it
+was simulated on that cell.
+
+1. **A1 cannot feed M3 in overload.** With out low, code 7 and an input of -15 uA, A1 must
+   source 25 uA through M3 while the plan gives its class-A output 18 uA, so X falls below
+   VBIAS and out can oscillate during the reset excursion of the delay bench. The rule taken into
+   A1's description: the input range is +/-1.5 IREF, and A1's output sources at least 25 uA at
+   every corner (project row ``a1_source_current``). The delay bench counts the crossings of out
+   in every step and every excursion, and the row ``delay_crossings`` allows exactly one. Not
+   built yet: A1 and the delay bench are on the pending list.
+
+2. **Centre shift is judged at tt only.** The plan's R3 of 5 kOhm at ff_cold gives gms3 of
+   200 uS, and with the offsets of the budget the centre moves by 1.29 uA at 3 sigma there,
+   against 1.0 uA. The project row ``centre_shift_corners`` runs the 40 seeds of the centre bench
+   at every corner. The offset budget must be met at ff_cold, either with R3 held up by a replica
+   gate drive or with smaller input offsets, and is settled with the operating point. Not built
+   yet: the centre bench and A1 are on the pending list.
+
+3. **Ladder switching charge opposes the trip.** When out switches, the enable-gated devices of
+   both ladders (7 per ladder, 56 um2 of gate at W = 4 um and L = 2 um) move their channel charge,
+   and at unequal codes the two ladders do not cancel at sum. ``make study-charge``
+   (``benches/study/divider_charge.sp``, on the extracted ``mocd3`` with sum and dump held at
+   0.15 V and 1 ns enable edges) measured the charge that reaches sum:
+
+   .. list-table:: Charge into sum at one enable edge, in fC
+      :header-rows: 1
+
+      * - Corner
+        - a = 7, b = 0, rising trip
+        - a = 7, b = 0, falling trip
+        - a = 0, b = 7, rising trip
+        - a = 0, b = 7, falling trip
+        - a = b = 7, rising trip
+      * - tt
+        - -118.8
+        - +241.0
+        - +229.2
+        - -105.0
+        - +76.8
+      * - ss_hot
+        - -78.7
+        - +225.2
+        - +197.0
+        - -54.3
+        - +82.0
+      * - ff_cold
+        - -153.8
+        - +266.0
+        - +262.2
+        - -147.2
+        - +75.6
+      * - sf_cold
+        - -92.7
+        - +194.3
+        - +181.6
+        - -81.0
+        - +61.9
+      * - fs_cold
+        - -71.2
+        - +179.2
+        - +164.2
+        - -57.1
+        - +65.4
+
+   A hand estimate of the rising trip at a = 7, b = 0 (half of the alpha ladder's channel charge
+   of 8.5 fF/um2 x 56 um2 x 0.7 V, less the seventh of the beta ladder's half that reaches sum
+   through its terminating switch) gives about -140 fC, against -119 fC simulated at tt. On the
+   plan's 400 fF at X, the charge moves X by 0.2 V to 0.7 V, far more than the review assumed,
+   because the ladder gate area is near three times its figure. The trip and delay benches must
+   run a = 7 with b = 0 and a = 0 with b = 7 at every corner, and the rows ``trip_crossings`` and
+   ``delay_crossings`` allow one crossing of VDD/2 per trip. Still open: whether A1 absorbs the
+   charge, or the block needs charge-cancelling devices at sum, is settled with the whole block,
+   and the rows stay on the pending list under ``schmitt:spec:*``.
