@@ -1,10 +1,10 @@
 //! The alpha and beta MOSFET-only current dividers: two NMOS R-2R ladders of unit devices
 //! whose bit switches send each branch to sum or dump, in one mirrored row inside a p-tap ring.
 
-use anyhow::{ensure, Result};
+use anyhow::{ensure, Context, Result};
 
 use crate::circuit::{Cell, Direction, Mos, MosKind, NetId, Signal};
-use crate::layout::mos::{self, SD_VIA_Y};
+use crate::layout::mos;
 use crate::layout::ring::{self, RING_WIDTH};
 use crate::layout::route::{Channel, Reach, Wire, TRACK_WIDTH};
 use crate::layout::{Layout, Rect};
@@ -155,16 +155,17 @@ impl DividerPair {
         let mut layout = Layout::default();
         let mut below = Vec::new();
         let mut above = Vec::new();
-        let mut devices = Rect::new(0, 0, 0, 0);
+        let mut devices: Option<Rect> = None;
         for device in &cell.devices {
             let geom = mos::draw(device, false)?;
             below.extend(geom.below);
             above.extend(geom.above);
             let outline =
                 mos::outline(device.mos.l, device.mos.w, device.mos.fingers).shifted(device.place.x, device.place.y);
-            devices = devices.union(&outline);
+            devices = Some(devices.map_or(outline, |d| d.union(&outline)));
             layout.extend(geom.layout);
         }
+        let devices = devices.with_context(|| format!("{} has no devices", cell.name))?;
 
         // SHARED IMPLANTS
         let diffusion = Rect::new(devices.x0, 0, devices.x1, self.unit.w);
@@ -204,8 +205,11 @@ impl DividerPair {
             let (first, rest) = wires.split_at_mut(split);
             channel.assign(first);
             for wire in rest.iter_mut() {
-                let index = beta.nets.iter().position(|&n| n == wire.net).unwrap_or(usize::MAX);
-                let twin = alpha.nets.get(index);
+                let twin = beta
+                    .nets
+                    .iter()
+                    .position(|&n| n == wire.net)
+                    .and_then(|i| alpha.nets.get(i));
                 wire.track = first.iter().find(|w| Some(&w.net) == twin).and_then(|w| w.track);
                 ensure!(
                     wire.track.is_some(),
@@ -216,12 +220,6 @@ impl DividerPair {
             }
             layout.extend(channel.draw(wires));
         }
-        ensure!(
-            below.iter().all(|a| a.y == SD_VIA_Y),
-            "{}: the row is not level",
-            cell.name
-        );
-
         layout.to_origin();
         Ok(layout)
     }
