@@ -156,8 +156,10 @@ was simulated on that cell.
    A hand estimate of the rising trip at a = 7, b = 0 (half of the alpha ladder's channel charge
    of 8.5 fF/um2 x 56 um2 x 0.7 V, less the seventh of the beta ladder's half that reaches sum
    through its terminating switch) gives about -140 fC, against -119 fC simulated at tt. On the
-   plan's 400 fF at X, the charge moves X by 0.2 V to 0.7 V, far more than the review assumed,
-   because the ladder gate area is near three times its figure. The trip and delay benches must
+   plan's 400 fF at X, the charge at unequal codes moves X by 0.14 V to 0.67 V, far more than the
+   review assumed, because the ladder gate area is near three times its figure. The a = b = 7
+   column depends on the feed model: a disabled source-side feed rests near VDD and a disabled
+   sink-side feed at 0 V, so the two ladders start from different node voltages and do not cancel. The trip and delay benches must
    run a = 7 with b = 0 and a = 0 with b = 7 at every corner, and the rows ``trip_crossings`` and
    ``delay_crossings`` allow one crossing of VDD/2 per trip. Still open: whether A1 absorbs the
    charge, or the block needs charge-cancelling devices at sum, is settled with the whole block,

@@ -19,8 +19,9 @@ off whatever the code.
 The unit device is an ``nfet_01v8_lvt`` of W = 4 um and L = 2 um at IREF = 10 uA. raisize scales
 W with IREF (0.4 um per uA) so that the drop across the ladder stays the same. The ladder's input
 resistance equals that of one unit device. At 10 uA the divider bench measures a drop from input to
-sum (``divider.drop_mv``) of 18 mV at ff_cold to 66 mV at ss_hot, so the input of the alpha
-ladder, and with it the drain of the alpha sink, sits near 0.09 V at ss_hot when sum is at 0.15 V.
+sum (``divider.drop_mv``) of 18 mV at ff_cold to 66 mV at ss_hot. The alpha ladder's drop at
+ss_hot is 57 mV, so its input, and with it the drain of the alpha sink, sits near 0.09 V when sum
+is at 0.15 V.
 
 Layout
 ------
