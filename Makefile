@@ -3,15 +3,21 @@ RAISIZE := target/release/raisize
 IREF ?= 10u
 BITS ?= 3
 
-.PHONY: all layout test signoff clean study-charge
+.PHONY: all tool layout tables test signoff clean study-charge study-op
 
 all: layout
 
-layout:
+tool:
 	$(CARGO) build --release --locked
+
+layout: tool
 	$(RAISIZE) schmitt --iref $(IREF) --bits $(BITS) --out build/
 
-test: layout
+# The command checks one lookup per corner and device against an operating point of its own.
+tables: tool
+	$(RAISIZE) tables --lib lvt --vdd 1.2
+
+test: layout tables
 	$(CARGO) test --release --locked
 	signoff run signoff/schmitt.toml
 
@@ -44,3 +50,7 @@ study-charge: layout
 	    echo "$$1: figures missing, see $$dir/ngspice.log"; exit 1; fi; \
 	  grep -E '^q_' $$dir/ngspice.log | sed "s/^/$$1 /"; \
 	done
+
+study-op: layout tables
+	signoff extract signoff/schmitt.toml mocd3
+	benches/study/operating_point

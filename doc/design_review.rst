@@ -19,9 +19,11 @@ means that the part the finding concerns does not exist; that part has its row o
      - The block is designed around a VBIAS of 0.1 V to 0.2 V. A1, A2 and A3 get PMOS input
        pairs folded into NMOS sinks, and the window of every stacked device comes from
        ``raisize tables`` at ss_hot, fs_cold and sf_cold.
-     - Not built yet (``unbuilt:tables``, ``unbuilt:cell:vbias``; the supply bench that prints
-       VBIAS at every corner belongs to ``schmitt:spec:supply_current``). The divider bench
-       already holds sum and dump at 0.15 V, inside the window.
+     - ``raisize tables --lib lvt --vdd 1.2`` writes the device tables at every corner, and
+       ``make study-op`` gives the stack and its window at every corner (see R12). The stack cell
+       is not built yet (``unbuilt:cell:vbias``), and the supply bench that prints VBIAS at
+       every corner belongs to ``schmitt:spec:supply_current``. The divider bench holds sum and
+       dump at 0.15 V, inside the window.
    * - R2, dump currents move VBIAS
      - high
      - The dump terminals go to a node D of their own, held at VBIAS by the buffer A3, which
@@ -164,3 +166,41 @@ was simulated on that cell.
    ``delay_crossings`` allow one crossing of VDD/2 per trip. Still open: whether A1 absorbs the
    charge, or the block needs charge-cancelling devices at sum, is settled with the whole block,
    and the rows stay on the pending list under ``schmitt:spec:*``.
+
+Review of the divider landing
+-----------------------------
+
+The review of the divider landing raised R12 to R20, and a review of the third plan R21 to R25.
+The table below covers the findings on the operating point. The others are not in the table yet;
+the parts that they concern are on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 44 42
+
+   * - Finding
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R12, the VBIAS stack sat in deep triode
+     - high
+     - A narrow, long stack whose top device saturates, fed by a PMOS mirror that drops out. The
+       study chose 0.42/4 um: VBIAS of 137.0 mV (fs_cold) to 214.1 mV (ff_cold) at 1.35 uA to
+       6.01 uA, inside [VBIAS_MIN, VBIAS_MAX] at every corner.
+     - ``make study-op`` (``benches/study/operating_point.sp``, figures ``stack.*``,
+       ``vbias_max.*`` and ``window.*``), reported in ``doc/operating_point.rst``. The stack cell
+       and its bench are not built yet (``unbuilt:cell:vbias``).
+   * - R13, R3's corner spread made two rows exclusive
+     - high
+     - M3's gate comes from a servo that holds ten copies of M3 in series, placed across D, to a
+       ``res_high_po`` resistor. With an ideal servo amplifier R3 spans 4.17 kOhm (ff_cold) to
+       6.00 kOhm (ss_hot), 1.44:1, of which the resistor gives 1.41:1.
+     - ``make study-op`` (figures ``m3.*``). The trade-off in ``doc/operating_point.rst``
+       (figures ``tradeoff.*``) shows that with this R3 the opening row is still at risk, from
+       the divider's capacitance at X. The servo and M3 cells are not built yet
+       (``unbuilt:cell:m3``).
+   * - R14, 8 kOhm cannot carry IREF at the cold corners
+     - high
+     - R3 of 5 kOhm. M3 of 4.8/1 um carries at least 16.9 uA with Y at VDD (sf_cold and fs_cold),
+       and Y at rest with Q high stays at least 99 mV above ground.
+     - ``make study-op`` (figures ``m3.current_y_at_vdd_ua`` and ``m3.y_rest_beta_mv``).

@@ -1,6 +1,9 @@
 pub mod blocks;
 pub mod circuit;
 pub mod layout;
+pub mod limits;
+pub mod ngspice;
 pub mod pdk;
+pub mod sizing;
 pub mod units;
 pub mod write;

@@ -1,10 +1,12 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use anyhow::{anyhow, Context, Result};
+use anyhow::{anyhow, bail, ensure, Context, Result};
 use clap::{Parser, Subcommand};
 
 use raisize::blocks::divider::DividerPair;
+use raisize::limits::DEFAULT_LIMITS;
+use raisize::sizing::tables;
 use raisize::units::parse_quantity;
 use raisize::write::write_views;
 
@@ -32,6 +34,24 @@ enum Command {
         /// Build folder; the views go to OUT/schmitt/
         #[arg(long, default_value = "build")]
         out: PathBuf,
+    },
+    /// Sweep both LVT devices at every corner of the limits file and write gm/ID tables
+    Tables {
+        /// Device library; only lvt is available
+        #[arg(long, allow_hyphen_values = true)]
+        lib: String,
+        /// Nominal supply, which must be the vdd of the tt corner, such as 1.2 or 1.2V
+        #[arg(long, allow_hyphen_values = true)]
+        vdd: String,
+        /// Limits file whose corners are tabulated
+        #[arg(long, default_value = DEFAULT_LIMITS)]
+        limits: PathBuf,
+        /// Build folder; the tables go to OUT/tables/ and the runs to OUT/runs/tables/
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+        /// Most ngspice runs at once; by default one a core
+        #[arg(long, allow_hyphen_values = true)]
+        jobs: Option<String>,
     },
 }
 
@@ -70,10 +90,54 @@ fn schmitt(iref_text: &str, bits_text: &str, out: &Path) -> Result<()> {
     Ok(())
 }
 
+fn tables(lib: &str, vdd_text: &str, limits: &Path, out: &Path, jobs_text: Option<&str>) -> Result<()> {
+    if lib != "lvt" {
+        bail!("--lib {lib}: only lvt is available");
+    }
+    let vdd = parse_quantity(vdd_text, "V")
+        .and_then(|vdd| {
+            ensure!(vdd > 0.0, "the supply must be positive");
+            Ok(vdd)
+        })
+        .with_context(|| format!("--vdd {vdd_text}"))?;
+    let jobs = match jobs_text {
+        None => None,
+        Some(text) => Some(
+            text.trim()
+                .parse::<usize>()
+                .ok()
+                .filter(|&n| n > 0)
+                .ok_or_else(|| anyhow!("--jobs {text}: not a whole number of runs above 0"))?,
+        ),
+    };
+
+    let options = tables::Options {
+        vdd,
+        limits: limits.to_path_buf(),
+        out: out.to_path_buf(),
+        jobs,
+    };
+    let report = tables::make(&options)?;
+    print!("{}", tables::summary(&report)?);
+    eprintln!(
+        "tables: {} files written under {}",
+        report.written.len(),
+        out.join("tables").display()
+    );
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match &cli.command {
         Command::Schmitt { iref, bits, out } => schmitt(iref, bits, out),
+        Command::Tables {
+            lib,
+            vdd,
+            limits,
+            out,
+            jobs,
+        } => tables(lib, vdd, limits, out, jobs.as_deref()),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

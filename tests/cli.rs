@@ -107,3 +107,85 @@ fn a_failed_write_leaves_no_temporary_or_partial_file() {
     }
     fs::remove_dir_all(&folder).unwrap();
 }
+
+// TABLES
+fn tables_refused(args: &[&str], value: &str, name: &str) {
+    let folder = scratch(name);
+    let limits = concat!(env!("CARGO_MANIFEST_DIR"), "/signoff/schmitt.limits.toml");
+    let mut full = vec!["tables", "--limits", limits, "--out", folder.to_str().unwrap()];
+    full.extend_from_slice(args);
+    let out = raisize(&full);
+    let stderr = String::from_utf8_lossy(&out.stderr);
+    assert!(!out.status.success(), "{args:?} succeeded");
+    assert!(
+        stderr.contains(value),
+        "{args:?}: the error does not name {value}: {stderr}"
+    );
+    assert!(files(&folder).is_empty(), "{args:?} left {:?} behind", files(&folder));
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn tables_refuse_another_library() {
+    tables_refused(&["--lib", "hvt", "--vdd", "1.2"], "--lib hvt", "lib_hvt");
+}
+
+#[test]
+fn tables_refuse_a_supply_off_the_tt_corner() {
+    tables_refused(&["--lib", "lvt", "--vdd", "1.5"], "--vdd 1.5", "vdd_off");
+    let folder = scratch("vdd_numbers");
+    let limits = concat!(env!("CARGO_MANIFEST_DIR"), "/signoff/schmitt.limits.toml");
+    let out = raisize(&[
+        "tables",
+        "--lib",
+        "lvt",
+        "--vdd",
+        "1.5V",
+        "--limits",
+        limits,
+        "--out",
+        folder.to_str().unwrap(),
+    ]);
+    let stderr = String::from_utf8_lossy(&out.stderr);
+    assert!(stderr.contains("1.2 V") && stderr.contains("1.5 V"), "{stderr}");
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn tables_refuse_a_garbled_supply() {
+    tables_refused(&["--lib", "lvt", "--vdd", "1.2q"], "--vdd 1.2q", "vdd_garbled");
+    tables_refused(&["--lib", "lvt", "--vdd", "-1.2"], "--vdd -1.2", "vdd_negative");
+}
+
+#[test]
+fn tables_refuse_a_bad_job_count() {
+    tables_refused(
+        &["--lib", "lvt", "--vdd", "1.2", "--jobs", "0"],
+        "--jobs 0",
+        "jobs_zero",
+    );
+}
+
+#[test]
+fn tables_refuse_a_missing_limits_file() {
+    let folder = scratch("no_limits");
+    let limits = folder.join("absent.limits.toml");
+    let out = raisize(&[
+        "tables",
+        "--lib",
+        "lvt",
+        "--vdd",
+        "1.2",
+        "--limits",
+        limits.to_str().unwrap(),
+        "--out",
+        folder.to_str().unwrap(),
+    ]);
+    let stderr = String::from_utf8_lossy(&out.stderr);
+    assert!(
+        !out.status.success() && stderr.contains(limits.to_str().unwrap()),
+        "{stderr}"
+    );
+    assert!(files(&folder).is_empty());
+    fs::remove_dir_all(&folder).unwrap();
+}

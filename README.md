@@ -10,7 +10,7 @@ used.
 ## Set-up
 
     make          # builds raisize and writes every view under build/
-    make test     # cargo tests, then the sign-off
+    make test     # device tables, cargo tests, then the sign-off
 
 These two commands are the whole set-up. They need:
 
@@ -45,6 +45,10 @@ it. The list is empty only when the whole specification is built and met.
 | command | what it does |
 |---|---|
 | `raisize schmitt --iref 10u --bits 3 --out build/` | writes the cells of the Schmitt trigger under `build/schmitt/` as `.spice`, `.gds` and `.lef` |
+| `raisize tables --lib lvt --vdd 1.2` | sweeps `nfet_01v8_lvt` and `pfet_01v8_lvt` at every corner of `signoff/schmitt.limits.toml` and writes gm/ID tables and threshold spreads under `build/tables/CORNER/`, checking one lookup a corner and device against an operating point |
+
+`make tables` runs the second command, and `make study-op` the operating-point study of
+`doc/operating_point.rst` on top of it.
 
 The Schmitt trigger's cells so far:
 
