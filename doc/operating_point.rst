@@ -55,6 +55,31 @@ Chosen point
    * - A1 input device
      - 423 um2 (W/L = 420/1 um in 42 fingers), 4 uA, well tied to its source
 
+The chosen point leaves these margins, each at its worst corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Against
+     - Margin
+     - Where
+   * - VBIAS_MIN (R3 times IREF plus 50 mV)
+     - 41.0 mV
+     - fs_cold
+   * - VBIAS_MAX (A2's Y-side device, well on its source)
+     - 134.5 mV
+     - sf_cold
+   * - M3's gate against VDD - 0.1 V
+     - 123.9 mV
+     - ss_hot
+   * - offset budget, 0.33 uA at 1 sigma at the lowest R3
+     - none: A1's device is sized to fill the amplifiers' share
+     - ff_cold (4.17 kOhm)
+   * - loop opening budget, 5%
+     - -0.87%: epsilon of 5.87% from the budget
+     - ss_hot
+
 A narrower M3 runs at more overdrive, which straightens the replica, but its gate must rise
 toward its bound of VDD - 0.1 V at ss_hot. We keep the plan's 4.8/1 um, which leaves the gate
 124 mV inside it.
@@ -488,9 +513,9 @@ or a second simulation:
   (``stack.vbias_square_law_mv``, printed at every corner, 3% to 5% high).
 - **R3 at zero VDS** at tt: the inverse of M3's gds at the operating point, 4.963 kOhm
   (``m3.r3_gds_kohm``), against the slope of a DC sweep of +/-0.1 uA through M3, 4.988 kOhm.
-- **The resistor** at tt by hand: with W_eff = 0.689 um, the body gives 325 x 113.247 / 0.689 x
-  (1 - 3 x 0.514e-3) = 53.34 kOhm and the head 345.8 / 0.845 = 0.41 kOhm, 53.75 kOhm in all,
-  against 53.75 kOhm simulated.
+- **The resistor** at tt, as a hand calculation: with W_eff = 0.689 um, the body gives
+  325 x 113.247 / 0.689 x (1 - 3 x 0.514e-3) = 53.34 kOhm and the head 345.8 / 0.845 =
+  0.41 kOhm, 53.75 kOhm in all, against 53.75 kOhm simulated.
 - **The window's lower edge**: X held at VBIAS_MIN for 5 kOhm with IREF from X to Y leaves Y at
   62 mV to 81 mV (``window.y_at_vbias_min_mv``), above the 50 mV that the edge promises, because
   M3's chord resistance there is lower than R3.
@@ -498,15 +523,15 @@ or a second simulation:
   drains at 0.1 V, leaves its tail 155 mV to 165 mV (``vbias_max.pair_tail_vsd_mv``), against the
   150 mV that the edge promises. The diode-connected figure is the more cautious, because the
   pair's drains sit lower.
-- **The trade-off's area** at 5 kOhm by hand: Vos1 = 0.6 x 0.318 uA x 4.17 kOhm = 0.796 mV, and
-  2 x (11.58 / 0.796)^2 = 423 um2.
+- **The trade-off's area** at 5 kOhm, as a hand calculation: Vos1 = 0.6 x 0.318 uA x
+  4.17 kOhm = 0.796 mV, and 2 x (11.58 / 0.796)^2 = 423 um2.
 
 Tables
 ------
 
 ``raisize tables --lib lvt --vdd 1.2`` sweeps both devices at L of 0.35, 0.5, 1, 2, 4 and 8 um,
-W = 5 um, at |VDS| = VDD/2 and 0.1 V, and writes ``build/tables/CORNER/``. It took 10 s on eight
-cores. At the end it runs an operating point of one device at the lookup's bias (L = 1 um,
+W = 5 um, at |VDS| = VDD/2 and 0.1 V, and writes ``build/tables/CORNER/``. A whole run took 10 s on eight
+cores and 31 s on two (``taskset -c 2,3``), on this machine on 2026-12-25. At the end it runs an operating point of one device at the lookup's bias (L = 1 um,
 gm/ID = 15, |VDS| = VDD/2) for every corner and device. gm/ID agreed within 0.04% and ID/W within
 0.23% (``build/tables/check.csv``; the limit is 1%).
 
