@@ -830,14 +830,7 @@ fn sweep_deck(kit: &Kit, corner: &Corner, device: Device, l: f64) -> String {
     );
     deck += &kit.header(corner, None);
     deck += "Vd d 0 0\nVg g 0 0\n";
-    writeln!(
-        deck,
-        "xm1 d g 0 0 {} w={} l={} nf=1",
-        device.model(),
-        decimal(WIDTH),
-        decimal(l)
-    )
-    .unwrap();
+    deck += &test_device(device, l);
     deck += ".control\n";
     writeln!(deck, "save {} v(g)", saved.join(" ")).unwrap();
     for (prefix, vds) in [("half", corner.vdd / 2.0), ("low", VDS_LOW)] {
@@ -912,20 +905,23 @@ fn mismatch_deck(kit: &Kit, corner: &Corner, device: Device) -> String {
     deck
 }
 
+/// The one device that the sweeps and the check simulate, drain on d and gate on g.
+fn test_device(device: Device, l: f64) -> String {
+    format!(
+        "xm1 d g 0 0 {} w={} l={} nf=1\n",
+        device.model(),
+        decimal(WIDTH),
+        decimal(l)
+    )
+}
+
 fn op_deck(kit: &Kit, corner: &Corner, device: Device, l: f64, vgs: f64, vds: f64) -> String {
     let sign = device.polarity();
     let mut deck = format!("* raisize tables: check {} {}\n", corner.name, device.name());
     deck += &kit.header(corner, None);
     writeln!(deck, "Vd d 0 {}", sign * vds).unwrap();
     writeln!(deck, "Vg g 0 {:.6}", sign * vgs).unwrap();
-    writeln!(
-        deck,
-        "xm1 d g 0 0 {} w={} l={} nf=1",
-        device.model(),
-        decimal(WIDTH),
-        decimal(l)
-    )
-    .unwrap();
+    deck += &test_device(device, l);
     deck += ".control\n";
     writeln!(deck, "save {} {}", device.parameter("gm"), device.parameter("id")).unwrap();
     deck += "op\n";
