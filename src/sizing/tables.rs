@@ -181,12 +181,10 @@ impl Table {
     }
 
     pub fn text(&self) -> String {
-        let mut text = String::new();
-        for (key, value) in table_header(&self.corner, self.device, self.width, &self.lengths) {
-            writeln!(text, "# {key}: {value}").unwrap();
-        }
-        text += TABLE_COLUMNS;
-        text += "\n";
+        let mut text = preamble(
+            &table_header(&self.corner, self.device, self.width, &self.lengths),
+            TABLE_COLUMNS,
+        );
         for row in &self.rows {
             writeln!(
                 text,
@@ -358,6 +356,15 @@ struct Layout<'a> {
 }
 
 /// Splits a table file into its header values, checked against `keys`, and its rows of fields.
+/// Header lines `# key: value`, then the column line, as `read_layout` expects them.
+fn preamble(header: &[(&str, String)], columns: &str) -> String {
+    let mut text = String::new();
+    for (key, value) in header {
+        writeln!(text, "# {key}: {value}").unwrap();
+    }
+    text + columns + "\n"
+}
+
 fn read_layout<'a>(path: &Path, text: &'a str, keys: &[&str], columns: &str) -> Result<Layout<'a>> {
     let place = path.display();
     let lines: Vec<&str> = text.lines().collect();
@@ -604,12 +611,7 @@ impl Mismatch {
     }
 
     pub fn text(&self) -> String {
-        let mut text = String::new();
-        for (key, value) in mismatch_header(&self.corner) {
-            writeln!(text, "# {key}: {value}").unwrap();
-        }
-        text += MISMATCH_COLUMNS;
-        text += "\n";
+        let mut text = preamble(&mismatch_header(&self.corner), MISMATCH_COLUMNS);
         for row in &self.rows {
             writeln!(
                 text,
