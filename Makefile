@@ -3,7 +3,7 @@ RAISIZE := target/release/raisize
 IREF ?= 10u
 BITS ?= 3
 
-.PHONY: all tool layout tables test signoff clean study-charge study-op
+.PHONY: all tool layout edges tables test signoff signoff-edges clean study-charge study-op
 
 all: layout
 
@@ -13,16 +13,33 @@ tool:
 layout: tool
 	$(RAISIZE) schmitt --iref $(IREF) --bits $(BITS) --out build/
 
+# The edges of the accepted range, each as NAME:BITS:IREF, signed off by signoff/edges/schmitt.toml.
+EDGES := b1:1:10u b6:6:10u imin:3:1u imax:3:100u
+
+edges: tool
+	@set -e; for edge in $(EDGES); do \
+	  set -- $$(echo $$edge | tr : ' '); \
+	  $(RAISIZE) schmitt --bits $$2 --iref $$3 --out build/edges/$$1 >/dev/null; \
+	done
+
 # The command checks one lookup per corner and device against an operating point of its own.
 tables: tool
 	$(RAISIZE) tables --lib lvt --vdd 1.2
 
-test: layout tables
+test: layout edges tables
 	$(CARGO) test --release --locked
 	signoff run signoff/schmitt.toml
+	$(MAKE) signoff-edges
 
 signoff: layout
 	signoff run signoff/schmitt.toml
+
+# Every edge is run, and the target fails if any of them failed.
+signoff-edges: edges
+	@status=0; for edge in $(EDGES); do \
+	  set -- $$(echo $$edge | tr : ' '); \
+	  signoff run signoff/edges/schmitt.toml -D edge=$$1 -D cell=mocd$$2 || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

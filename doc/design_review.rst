@@ -69,7 +69,7 @@ means that the part the finding concerns does not exist; that part has its row o
      - The opening is printed positive when the switch is late on both edges, and the trip error
        is taken against +alpha IREF rising and -beta IREF falling.
      - Not built yet (the trip and sine benches, with the bench test on a synthetic falling
-       edge, come with the whole block under ``schmitt:spec:*``).
+       edge, come with the whole block; ``schmitt:spec:trip_error`` is pending).
    * - R9, benches that fail on a good block
      - medium
      - Every step follows a reset excursion past the opposite trip (1.5 IREF), a return to zero
@@ -165,14 +165,16 @@ was simulated on that cell.
    run a = 7 with b = 0 and a = 0 with b = 7 at every corner, and the rows ``trip_crossings`` and
    ``delay_crossings`` allow one crossing of VDD/2 per trip. Still open: whether A1 absorbs the
    charge, or the block needs charge-cancelling devices at sum, is settled with the whole block,
-   and the rows stay on the pending list under ``schmitt:spec:*``.
+   and the rows ``schmitt:spec:trip_crossings`` and ``schmitt:spec:delay_crossings`` stay on the
+   pending list. The cell that followed keeps its ladder gates at VDD (R16), and its charge per
+   edge is given in ``doc/mocd.rst``.
 
 Review of the divider landing
 -----------------------------
 
 The review of the divider landing raised R12 to R20, and a review of the third plan R21 to R25.
-The table below covers the findings on the operating point. The others are not in the table yet;
-the parts that they concern are on the pending list.
+The first table covers the findings on the operating point, and the second those on the divider
+cell. R21 to R25 are not in a table yet; the parts that they concern are on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -204,3 +206,61 @@ the parts that they concern are on the pending list.
      - R3 of 5 kOhm. M3 of 4.8/1 um carries at least 16.9 uA with Y at VDD (sf_cold and fs_cold),
        and Y at rest with Q high stays at least 99 mV above ground.
      - ``make study-op`` (figures ``m3.current_y_at_vdd_ua`` and ``m3.y_rest_beta_mv``).
+
+The findings on the divider cell were repaired in the cell described in ``doc/mocd.rst``. Each
+figure below comes from ``.ci/run`` on a clean clone of main (2026-12-25, folder ``/work/ci8``)
+unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 44 42
+
+   * - Finding
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R15, sum against dump moves the split
+     - high
+     - The divider bench prints the error of every code with sum 2 mV above and 2 mV below dump.
+       The split moves by 0.08 LSB per mV at tt and code 0, but by 0.11 LSB per mV at the worst
+       code (2) and by 0.19 LSB per mV at ff_cold. The budget's line of 0.08 LSB for 1 mV
+       therefore holds at ff_cold only for about 0.4 mV; this is open, and is settled with A1
+       and A3.
+     - ``divider.error_sum_up_lsb`` and ``divider.error_sum_down_lsb`` in
+       ``signoff run signoff/schmitt.toml``, listed in ``doc/mocd.rst``. No row holds them yet.
+   * - R16, enabling a ladder by its gates kicks X
+     - high
+     - Every ladder gate is at VDD, and the enable acts on the bit switches and the terminating
+       pair, so a disabled ladder sends every branch to dump. The charge into sum per edge fell
+       from -154 fC to +266 fC to -90 fC to +92 fC at unequal codes, and to 4.4 fC or less at
+       equal codes. What remains is the switches' own channel charge, which A1 must absorb.
+     - ``tests/ladder.rs`` (every code of 1 to 6 bits, a disabled ladder, gates at VDD) and
+       ``make study-charge`` at every corner, listed in ``doc/mocd.rst``. The kick at X with A1
+       in place waits for the whole block (``schmitt:spec:delay_crossings``).
+   * - R17, capacitance-only extraction hid the bus resistance
+     - medium
+     - Every cell is extracted with ``parasitics = "rc"``. Sum and dump leave at the row centre on
+       met2. The two ladders agree within 0.0005 LSB at every corner, and the worst error is
+       +0.0101 LSB (alpha, ff_cold).
+     - ``divider_error`` in ``signoff run signoff/schmitt.toml``, and the test
+       ``gds_reads_back_with_shapes_and_labels`` (ports either side of the centre).
+   * - R18, an accepted IREF wrote a cell that fails DRC
+     - medium
+     - Units wider than 10 um are split into fingers, and every terminal has two cuts. The edges
+       of the accepted range are signed off in CI.
+     - ``make signoff-edges`` (mocd1 and mocd6 at 10 uA, mocd3 at 1 uA and 100 uA: lock, drc,
+       lvs, pex, lef), and the tests of ``tests/cli.rs`` just past each limit.
+   * - R19, a met row could break without failing CI
+     - high
+     - The pending list names each unmet row. The fault ``divider_unit_mismatch`` widens the
+       alpha MSB branch's unit device by 20% and must fail ``divider_error``.
+     - The faults check of ``signoff run signoff/schmitt.toml``: the fault fails
+       ``divider_error`` at every corner (0.177 LSB to 0.190 LSB).
+   * - R20, sign-off judged a stale view
+     - medium
+     - ``raisize schmitt`` writes its views into a new folder and puts it in place of
+       ``OUT/schmitt/`` whole, so the folder holds only the last set, and a refused run leaves
+       the earlier set as it was.
+     - ``a_new_bit_count_leaves_only_its_own_views``,
+       ``a_folder_in_place_of_a_view_is_refused_and_nothing_changes`` and
+       ``a_refused_value_leaves_the_earlier_views`` in ``tests/cli.rs``.

@@ -1,7 +1,9 @@
 //! The typed description that every writer reads: devices, nets, placed instances and cells.
 
-use crate::layout::Layout;
+use crate::geom::Layout;
 use crate::pdk::{self, Nm};
+
+pub use crate::geom::NetId;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum MosKind {
@@ -32,8 +34,6 @@ impl Mos {
         self.w * self.fingers as Nm
     }
 }
-
-pub type NetId = usize;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Direction {

@@ -1,5 +1,6 @@
 pub mod blocks;
 pub mod circuit;
+pub mod geom;
 pub mod layout;
 pub mod limits;
 pub mod ngspice;

@@ -59,11 +59,8 @@ fn schmitt(iref_text: &str, bits_text: &str, out: &Path) -> Result<()> {
     let iref = parse_quantity(iref_text, "A")
         .and_then(|iref| DividerPair::check_iref(iref).map(|_| iref))
         .with_context(|| format!("--iref {iref_text}"))?;
-    let bits = bits_text
-        .trim()
-        .parse::<u32>()
-        .map_err(|_| anyhow!("not a whole number of bits"))
-        .and_then(|bits| DividerPair::check_bits(bits).map(|_| bits))
+    let bits = plain_whole_number(bits_text)
+        .and_then(DividerPair::check_bits)
         .with_context(|| format!("--bits {bits_text}"))?;
     let pair = DividerPair::new(bits, iref)?;
     let cells = vec![pair.build()?];
@@ -76,18 +73,31 @@ fn schmitt(iref_text: &str, bits_text: &str, out: &Path) -> Result<()> {
             .bbox()
             .map_or(0.0, |b| (b.width() * b.height()) as f64 * 1e-6);
         eprintln!(
-            "{}: {} devices, {:.1} um2, unit W/L {}/{} um",
+            "{}: {} devices, {:.1} um2, unit W/L {}/{} um in {} finger{}",
             cell.name,
             cell.devices.len(),
             area,
-            raisize::write::microns(pair.unit.w),
-            raisize::write::microns(pair.unit.l)
+            raisize::write::microns(pair.unit.total_width()),
+            raisize::write::microns(pair.unit.l),
+            pair.unit.fingers,
+            if pair.unit.fingers == 1 { "" } else { "s" }
         );
     }
     for path in written {
         println!("{}", path.display());
     }
     Ok(())
+}
+
+/// The text of a whole number written as digits alone, with a minus sign if below zero and no
+/// leading zero, and of any size.
+fn plain_whole_number(text: &str) -> Result<&str> {
+    let digits = text.strip_prefix('-').unwrap_or(text);
+    ensure!(
+        !digits.is_empty() && digits.bytes().all(|b| b.is_ascii_digit()) && (digits == "0" || !digits.starts_with('0')),
+        "'{text}' is not a whole number written plainly (digits only, no plus sign, no leading zero)"
+    );
+    Ok(text)
 }
 
 fn tables(lib: &str, vdd_text: &str, limits: &Path, out: &Path, jobs_text: Option<&str>) -> Result<()> {

@@ -1,6 +1,12 @@
+use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
+
+use gds21::GdsLibrary;
+use lef21::LefLibrary;
+
+use raisize::blocks::divider::DividerPair;
 
 fn scratch(name: &str) -> PathBuf {
     let folder = std::env::temp_dir().join(format!("raisize-cli-{}-{name}", std::process::id()));
@@ -25,15 +31,148 @@ fn files(folder: &Path) -> Vec<String> {
     names
 }
 
-fn fails_naming(args: &[&str], value: &str, folder: &Path) {
-    let out = raisize(args);
-    let stderr = String::from_utf8_lossy(&out.stderr);
-    assert!(!out.status.success(), "{args:?} succeeded");
+/// Every file and folder under `folder`, with the bytes of each file.
+fn tree(folder: &Path) -> BTreeMap<PathBuf, Option<Vec<u8>>> {
+    let mut found = BTreeMap::new();
+    let mut pending = vec![folder.to_path_buf()];
+    while let Some(current) = pending.pop() {
+        for entry in fs::read_dir(&current).unwrap() {
+            let path = entry.unwrap().path();
+            let relative = path.strip_prefix(folder).unwrap().to_path_buf();
+            if fs::symlink_metadata(&path).unwrap().is_dir() {
+                found.insert(relative, None);
+                pending.push(path);
+            } else {
+                found.insert(relative, Some(fs::read(&path).unwrap()));
+            }
+        }
+    }
+    found
+}
+
+fn schmitt(iref: &str, bits: &str, folder: &Path) -> Output {
+    raisize(&[
+        "schmitt",
+        "--iref",
+        iref,
+        "--bits",
+        bits,
+        "--out",
+        folder.to_str().unwrap(),
+    ])
+}
+
+fn written(iref: &str, bits: &str, folder: &Path) {
+    let out = schmitt(iref, bits, folder);
     assert!(
-        stderr.contains(value),
-        "{args:?}: the error does not name {value}: {stderr}"
+        out.status.success(),
+        "--iref {iref} --bits {bits}: {}",
+        String::from_utf8_lossy(&out.stderr)
     );
+}
+
+/// Runs a refused command and checks that its error holds every one of `words` and that
+/// nothing under `folder` changed.
+fn refused(args: &[&str], words: &[&str], folder: &Path) -> String {
+    let before = tree(folder);
+    let out = raisize(args);
+    let stderr = String::from_utf8_lossy(&out.stderr).into_owned();
+    assert!(!out.status.success(), "{args:?} succeeded");
+    for word in words {
+        assert!(
+            stderr.contains(word),
+            "{args:?}: the error does not hold '{word}': {stderr}"
+        );
+    }
+    assert!(tree(folder) == before, "{args:?} changed {}", folder.display());
+    stderr
+}
+
+fn fails_naming(args: &[&str], value: &str, folder: &Path) {
+    refused(args, &[value], folder);
     assert!(files(&folder.join("schmitt")).is_empty(), "{args:?} left files behind");
+}
+
+fn iref_refused(value: &str, words: &[&str], folder: &Path) -> String {
+    let option = format!("--iref {value}");
+    let mut all = vec![option.as_str()];
+    all.extend_from_slice(words);
+    refused(
+        &["schmitt", "--iref", value, "--out", folder.to_str().unwrap()],
+        &all,
+        folder,
+    )
+}
+
+fn bits_refused(value: &str, words: &[&str], folder: &Path) -> String {
+    let option = format!("--bits {value}");
+    let mut all = vec![option.as_str()];
+    all.extend_from_slice(words);
+    refused(
+        &["schmitt", "--bits", value, "--out", folder.to_str().unwrap()],
+        &all,
+        folder,
+    )
+}
+
+/// Reads back the three views of mocdN and checks them against the cell of `bits` bits and
+/// `iref` amperes.
+fn check_views(folder: &Path, bits: u32, iref: f64) {
+    let cell = DividerPair::new(bits, iref).unwrap().build().unwrap();
+    let name = format!("mocd{bits}");
+    let views = folder.join("schmitt");
+    assert_eq!(
+        files(&views),
+        [format!("{name}.gds"), format!("{name}.lef"), format!("{name}.spice")]
+    );
+    let expected: Vec<&str> = cell.ports.iter().map(|p| cell.nets[p.net].as_str()).collect();
+
+    // SPICE
+    let netlist = fs::read_to_string(views.join(format!("{name}.spice"))).unwrap();
+    let subckt: Vec<&str> = netlist
+        .lines()
+        .find_map(|l| l.strip_prefix(".subckt "))
+        .unwrap_or_else(|| panic!("{name}.spice has no .subckt line"))
+        .split_whitespace()
+        .collect();
+    assert_eq!(subckt[0], name);
+    let ports = &subckt[1..];
+    assert_eq!(ports, expected);
+    for side in ["a", "b"] {
+        for bit in 0..bits {
+            assert!(
+                ports.contains(&format!("{side}{bit}").as_str()),
+                "{side}{bit} is missing"
+            );
+            assert!(
+                ports.contains(&format!("{side}{bit}_n").as_str()),
+                "{side}{bit}_n is missing"
+            );
+        }
+        assert!(
+            !ports.contains(&format!("{side}{bits}").as_str()),
+            "{side}{bits} is extra"
+        );
+    }
+    let devices = netlist.lines().filter(|l| l.starts_with('X')).count();
+    assert_eq!(devices, cell.devices.len());
+    assert!(netlist.ends_with(&format!(".ends {name}\n")));
+
+    // GDS
+    let library = GdsLibrary::from_bytes(fs::read(views.join(format!("{name}.gds"))).unwrap()).unwrap();
+    assert_eq!(library.structs.len(), 1);
+    assert_eq!(library.structs[0].name, name);
+
+    // LEF
+    let abstract_view = LefLibrary::open(views.join(format!("{name}.lef"))).unwrap();
+    assert_eq!(abstract_view.macros.len(), 1);
+    let lef_macro = &abstract_view.macros[0];
+    assert_eq!(lef_macro.name, name);
+    let mut pins: Vec<&str> = lef_macro.pins.iter().map(|p| p.name.as_str()).collect();
+    let mut expected = expected;
+    pins.sort();
+    expected.sort();
+    assert_eq!(pins, expected);
 }
 
 #[test]
@@ -84,26 +223,193 @@ fn an_unwritable_folder_is_refused_by_name() {
     fs::remove_dir_all(&folder).unwrap();
 }
 
+// REPLACING THE FOLDER
 #[test]
-fn a_failed_write_leaves_no_temporary_or_partial_file() {
-    let folder = scratch("partial");
+fn a_folder_in_place_of_a_view_is_refused_and_nothing_changes() {
+    let folder = scratch("view_folder");
     let views = folder.join("schmitt");
-
-    // A folder where the GDS should go makes its rename fail after the netlist was staged.
+    written("10u", "3", &folder);
+    fs::remove_file(views.join("mocd3.gds")).unwrap();
     fs::create_dir_all(views.join("mocd3.gds").join("occupied")).unwrap();
-    let out = raisize(&["schmitt", "--out", folder.to_str().unwrap()]);
-    assert!(!out.status.success());
-    let stderr = String::from_utf8_lossy(&out.stderr);
-    assert!(stderr.contains("mocd3.gds"), "{stderr}");
-    for name in files(&views) {
-        assert!(!name.ends_with(".tmp"), "temporary file {name} left behind");
-        if name != "mocd3.gds" {
-            let text = fs::read_to_string(views.join(&name)).unwrap();
-            assert!(
-                text.ends_with(".ends mocd3\n") || text.ends_with("END LIBRARY \n"),
-                "{name} is partial"
-            );
-        }
+    fs::write(
+        views.join("mocd3.gds").join("occupied").join("layout.gds"),
+        "a designer's",
+    )
+    .unwrap();
+
+    refused(
+        &["schmitt", "--iref", "50u", "--out", folder.to_str().unwrap()],
+        &["mocd3.gds", "is not a view"],
+        &folder,
+    );
+    assert_eq!(files(&folder), ["schmitt"], "a staging folder was left behind");
+    assert!(views.join("mocd3.gds").join("occupied").join("layout.gds").is_file());
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn a_file_of_another_kind_is_refused_by_name() {
+    let folder = scratch("notes");
+    let views = folder.join("schmitt");
+    written("10u", "3", &folder);
+    fs::write(views.join("notes.txt"), "sized for the slow corner\n").unwrap();
+    refused(
+        &["schmitt", "--iref", "50u", "--out", folder.to_str().unwrap()],
+        &["notes.txt"],
+        &folder,
+    );
+    assert_eq!(files(&folder), ["schmitt"]);
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn a_file_in_place_of_the_folder_is_refused() {
+    let folder = scratch("folder_file");
+    fs::write(folder.join("schmitt"), "not a folder").unwrap();
+    refused(
+        &["schmitt", "--out", folder.to_str().unwrap()],
+        &["schmitt", "not a folder"],
+        &folder,
+    );
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn a_new_bit_count_leaves_only_its_own_views() {
+    let folder = scratch("rebits");
+    written("10u", "3", &folder);
+    written("10u", "4", &folder);
+    assert_eq!(files(&folder), ["schmitt"]);
+    check_views(&folder, 4, 10e-6);
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn a_new_current_replaces_the_views() {
+    let folder = scratch("recurrent");
+    let views = folder.join("schmitt");
+    written("10u", "3", &folder);
+    let earlier = fs::read(views.join("mocd3.spice")).unwrap();
+    written("50u", "3", &folder);
+    assert_ne!(
+        fs::read(views.join("mocd3.spice")).unwrap(),
+        earlier,
+        "the netlist was not rewritten"
+    );
+    assert_eq!(files(&folder), ["schmitt"]);
+    check_views(&folder, 3, 50e-6);
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn a_refused_value_leaves_the_earlier_views() {
+    let folder = scratch("kept");
+    written("10u", "3", &folder);
+    let before = tree(&folder);
+    assert_eq!(before.len(), 4);
+    iref_refused("0.5u", &["1 uA to 100 uA"], &folder);
+    bits_refused("7", &["1 to 6 bits"], &folder);
+    bits_refused("03", &["plainly"], &folder);
+    assert_eq!(tree(&folder), before);
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+// LIMITS
+#[test]
+fn currents_just_past_the_limits_are_refused() {
+    let folder = scratch("iref_past");
+    iref_refused(
+        "0.99u",
+        &["the dividers are drawn for 1 uA to 100 uA, not 990 nA"],
+        &folder,
+    );
+    iref_refused(
+        "100.01u",
+        &["the dividers are drawn for 1 uA to 100 uA, not 100.01 uA"],
+        &folder,
+    );
+    iref_refused("100.01uA", &["not 100.01 uA"], &folder);
+    iref_refused("0.9999999u", &["not 999.9999 nA"], &folder);
+    assert!(files(&folder).is_empty());
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn bit_counts_just_past_the_limits_are_refused() {
+    let folder = scratch("bits_past");
+    bits_refused("0", &["a divider has 1 to 6 bits, not 0"], &folder);
+    bits_refused("7", &["a divider has 1 to 6 bits, not 7"], &folder);
+    assert!(files(&folder).is_empty());
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn the_edge_currents_are_written() {
+    for (text, iref) in [("1u", 1e-6), ("100u", 100e-6)] {
+        let folder = scratch(&format!("iref_edge_{text}"));
+        written(text, "3", &folder);
+        check_views(&folder, 3, iref);
+        fs::remove_dir_all(&folder).unwrap();
+    }
+}
+
+#[test]
+fn the_edge_bit_counts_are_written() {
+    for bits in [1, 6] {
+        let folder = scratch(&format!("bits_edge_{bits}"));
+        written("10u", &bits.to_string(), &folder);
+        check_views(&folder, bits, 10e-6);
+        fs::remove_dir_all(&folder).unwrap();
+    }
+}
+
+// GARBLED VALUES
+#[test]
+fn garbled_currents_are_refused_by_name() {
+    let folder = scratch("iref_garbled");
+    iref_refused("1e400", &["'1e400' is out of range"], &folder);
+    iref_refused("NaN", &["'NaN' is not a number"], &folder);
+    iref_refused("inf", &["'inf' is not a number"], &folder);
+    iref_refused("-inf", &["'-inf' is not a number"], &folder);
+    assert!(files(&folder).is_empty());
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn garbled_bit_counts_are_refused_by_name() {
+    let folder = scratch("bits_garbled");
+    for value in ["+3", "03", "3.5", "NaN", "inf", "", " 3", "-", "-03"] {
+        bits_refused(
+            value,
+            &[&format!("'{value}' is not a whole number written plainly")],
+            &folder,
+        );
+    }
+    assert!(files(&folder).is_empty());
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn whole_bit_counts_of_any_size_get_the_range() {
+    let folder = scratch("bits_size");
+    for value in ["-1", "99999999999", "4294967299", "123456789012345678901234567890"] {
+        bits_refused(value, &[&format!("a divider has 1 to 6 bits, not {value}")], &folder);
+    }
+    assert!(files(&folder).is_empty());
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn messages_print_no_rounding_noise() {
+    let folder = scratch("noise");
+    for (value, shown) in [
+        ("0.1u", "100 nA"),
+        ("0.3u", "300 nA"),
+        ("101u", "101 uA"),
+        ("1.1m", "1.1 mA"),
+    ] {
+        let stderr = iref_refused(value, &[&format!("not {shown}")], &folder);
+        assert!(!stderr.contains("9999") && !stderr.contains("0000"), "{stderr}");
     }
     fs::remove_dir_all(&folder).unwrap();
 }

@@ -1,14 +1,21 @@
 //! The ideal split of every code, from the divider's own description taken as a network of
 //! linear conductances: each enabled device is one siemens, each disabled one is open.
 
-use raisize::blocks::divider::DividerPair;
+use raisize::blocks::divider::{DividerPair, MAX_BITS};
 use raisize::circuit::Cell;
 
-/// Whether a gate net is high when `side` is enabled with code `code`.
-fn gate_high(cell: &Cell, net: usize, side: char, code: u32) -> bool {
+/// Whether a gate net is high when `side` carries `code`, or when it is disabled. The codes on
+/// a disabled ladder's bit switches are low, as the logic that gates them sets them.
+fn gate_high(cell: &Cell, net: usize, side: char, code: Option<u32>) -> bool {
     let name = &cell.nets[net];
-    if *name == format!("en{side}") {
+    if name == "vdd" {
         return true;
+    }
+    if *name == format!("en{side}") {
+        return code.is_some();
+    }
+    if *name == format!("en{side}_n") {
+        return code.is_none();
     }
     let Some(rest) = name.strip_prefix(side) else {
         return false;
@@ -18,7 +25,7 @@ fn gate_high(cell: &Cell, net: usize, side: char, code: u32) -> bool {
         None => (rest, false),
     };
     match digits.parse::<u32>() {
-        Ok(bit) => ((code >> bit) & 1 == 1) != complement,
+        Ok(bit) => (code.is_some_and(|code| (code >> bit) & 1 == 1)) != complement,
         Err(_) => false,
     }
 }
@@ -50,7 +57,7 @@ fn solve(mut a: Vec<Vec<f64>>, mut b: Vec<f64>) -> Vec<f64> {
 }
 
 /// Current into sum and dump, both at ground, for 1 A into the ladder's input.
-fn split(cell: &Cell, side: char, code: u32) -> (f64, f64) {
+fn split(cell: &Cell, side: char, code: Option<u32>) -> (f64, f64) {
     let sum = cell.find_net("sum").unwrap();
     let dump = cell.find_net("dump").unwrap();
     let input = cell.find_net(&format!("{side}in")).unwrap();
@@ -105,11 +112,11 @@ fn split(cell: &Cell, side: char, code: u32) -> (f64, f64) {
 
 #[test]
 fn every_code_splits_as_b_plus_one_over_two_to_the_n() {
-    for bits in 1..=5u32 {
+    for bits in 1..=MAX_BITS {
         let cell = DividerPair::new(bits, 10e-6).unwrap().build().unwrap();
         for side in ['a', 'b'] {
             for code in 0..(1u32 << bits) {
-                let (to_sum, to_dump) = split(&cell, side, code);
+                let (to_sum, to_dump) = split(&cell, side, Some(code));
                 let ideal = (code + 1) as f64 / (1u32 << bits) as f64;
                 assert!(
                     (to_sum - ideal).abs() < 1e-9,
@@ -130,6 +137,28 @@ fn a_swapped_switch_changes_the_split() {
     let switch = cell.devices.iter().position(|d| d.name == "XA_W2S").unwrap();
     let dump = cell.find_net("dump").unwrap();
     cell.devices[switch].source = dump;
-    let (to_sum, _) = split(&cell, 'a', 7);
+    let (to_sum, _) = split(&cell, 'a', Some(7));
     assert!((to_sum - 0.5).abs() < 1e-9, "{to_sum}");
+}
+
+#[test]
+fn a_disabled_ladder_sends_everything_to_dump() {
+    for bits in 1..=MAX_BITS {
+        let cell = DividerPair::new(bits, 10e-6).unwrap().build().unwrap();
+        for side in ['a', 'b'] {
+            let (to_sum, to_dump) = split(&cell, side, None);
+            assert!(to_sum.abs() < 1e-9, "{bits} bits, {side}: {to_sum} to sum");
+            assert!((to_dump - 1.0).abs() < 1e-9, "{bits} bits, {side}: {to_dump} to dump");
+        }
+    }
+}
+
+#[test]
+fn every_ladder_gate_is_at_vdd() {
+    let cell = DividerPair::new(3, 10e-6).unwrap().build().unwrap();
+    let vdd = cell.find_net("vdd").unwrap();
+    for device in cell.devices.iter().filter(|d| !d.is_dummy()) {
+        let switch = device.name.contains("_W");
+        assert_eq!(device.gate == vdd, !switch, "{}", device.name);
+    }
 }

@@ -41,7 +41,7 @@ fn spice_matches_case() {
 #[test]
 fn spice_has_no_multiplier() {
     let text = spice::netlist(&pair());
-    assert!(text.lines().filter(|l| l.starts_with('X')).count() == 29);
+    assert_eq!(text.lines().filter(|l| l.starts_with('X')).count(), 31);
     assert!(!text.to_lowercase().contains(" m="));
 }
 
@@ -86,7 +86,8 @@ fn gds_reads_back_with_shapes_and_labels() {
         );
     }
 
-    // Every port has one label, on met1, over met1 of its own net.
+    // Every port has one label, over a pin shape of its own net on the label's layer. Sum and
+    // dump leave at the row centre on met2, the other ports on met1.
     assert_eq!(texts.len(), cell.ports.len());
     for port in &cell.ports {
         let name = &cell.nets[port.net];
@@ -94,19 +95,41 @@ fn gds_reads_back_with_shapes_and_labels() {
             .iter()
             .find(|t| &t.string == name)
             .unwrap_or_else(|| panic!("no label {name}"));
-        assert_eq!((text.layer, text.texttype), (68, 5));
+        let layer = if name == "sum" || name == "dump" {
+            Layer::Met2
+        } else {
+            Layer::Met1
+        };
+        assert_eq!(Some((text.layer, text.texttype)), layer.gds_label(), "{name}");
         let (x, y) = (text.xy.x as i64, text.xy.y as i64);
         assert!(cell
             .layout
             .shapes
             .iter()
-            .any(|s| s.layer == Layer::Met1 && s.net == Some(port.net) && s.rect.contains(x, y)));
+            .any(|s| s.pin && s.layer == layer && s.net == Some(port.net) && s.rect.contains(x, y)));
     }
+
+    // The two met2 ports stand either side of the row centre, at equal distances.
+    let bbox = cell.layout.bbox().unwrap();
+    let centre = (bbox.x0 + bbox.x1) / 2;
+    let x_of = |name: &str| texts.iter().find(|t| t.string == name).unwrap().xy.x as i64;
+    assert_eq!(centre - x_of("sum"), x_of("dump") - centre);
+    assert!((x_of("dump") - x_of("sum")).abs() < 1_000);
 }
 
 #[test]
 fn gds_is_repeatable() {
     assert_eq!(gds::bytes(&pair()).unwrap(), gds::bytes(&pair()).unwrap());
+
+    // Two builds in the same second agree whatever the clock says, so the dates are read back.
+    let library = GdsLibrary::from_bytes(gds::bytes(&pair()).unwrap()).unwrap();
+    let epoch = chrono::NaiveDate::from_ymd_opt(2000, 1, 1)
+        .unwrap()
+        .and_hms_opt(0, 0, 0)
+        .unwrap();
+    for dates in [&library.dates, &library.structs[0].dates] {
+        assert_eq!((dates.modified, dates.accessed), (epoch, epoch));
+    }
 }
 
 // LEF
@@ -127,11 +150,11 @@ fn lef_has_one_pin_per_port() {
             .ports
             .iter()
             .flat_map(|p| &p.layers)
-            .filter(|l| l.layer_name == "met1")
+            .filter(|l| l.layer_name == "met1" || l.layer_name == "met2")
             .flat_map(|l| &l.geometries)
             .filter(|g| matches!(g, LefGeometry::Shape(LefShape::Rect(..))))
             .count();
-        assert!(rects >= 1, "pin {} has no met1 rectangle", pin.name);
+        assert!(rects >= 1, "pin {} has no metal rectangle", pin.name);
     }
     assert_eq!(count.len(), cell.ports.len());
     for port in &cell.ports {

@@ -12,7 +12,7 @@ Vsum sum 0 {vbus}
 Vdump dump 0 {vbus}
 
 * FEEDS
-* Each feed is a mirror that runs into its rail, with a 10 mV knee, once its ladder is off.
+* Each feed is a mirror with a 10 mV knee. A disabled ladder still carries its feed, into dump.
 Ba ain 0 I = {iref} * tanh(v(ain) / 10m)
 Bb vdd bin I = {iref} * tanh((v(vdd) - v(bin)) / 10m)
 
@@ -22,16 +22,18 @@ Vr r 0 DC 0 PULSE(0 1 10n 1n 1n 1 2)
 Vdir dir 0 0
 Bena ena 0 V = {vdd} * abs(1 - v(dir) - v(r))
 Benb enb 0 V = {vdd} - v(ena)
+Bnena ena_n 0 V = {vdd} - v(ena)
+Bnenb enb_n 0 V = {vdd} - v(enb)
 
-* CODES 0 OR 7, ALL BITS OF A CODE EQUAL
+* CODES 0 OR 7, ALL BITS OF A CODE EQUAL, GATED BY THE ENABLES
 Vsa sa 0 1
 Vsb sb 0 0
-Ba1 a 0 V = {vdd} * v(sa)
-Ba0 a_n 0 V = {vdd} * (1 - v(sa))
-Bb1 b 0 V = {vdd} * v(sb)
-Bb0 b_n 0 V = {vdd} * (1 - v(sb))
+Ba1 a 0 V = v(ena) * v(sa)
+Ba0 a_n 0 V = {vdd} - v(a)
+Bb1 b 0 V = v(enb) * v(sb)
+Bb0 b_n 0 V = {vdd} - v(b)
 
-xdut ain bin sum dump ena enb a a a a_n a_n a_n b b b b_n b_n b_n 0 mocd3
+xdut ain bin sum dump ena ena_n enb enb_n a a a a_n a_n a_n b b b b_n b_n b_n vdd 0 mocd3
 
 .control
 set noaskquit

@@ -1,22 +1,36 @@
 //! The alpha and beta MOSFET-only current dividers: two NMOS R-2R ladders of unit devices
 //! whose bit switches send each branch to sum or dump, in one mirrored row inside a p-tap ring.
 
-use anyhow::{ensure, Context, Result};
+use anyhow::{bail, ensure, Context, Result};
 
 use crate::circuit::{Cell, Direction, Mos, MosKind, NetId, Signal};
+use crate::geom::{Layout, Rect};
 use crate::layout::mos;
 use crate::layout::ring::{self, RING_WIDTH};
-use crate::layout::route::{Channel, Reach, Wire, TRACK_WIDTH};
-use crate::layout::{Layout, Rect};
+use crate::layout::route::{Channel, Reach, Wire, LANDING_HALF, RISER_HALF, TRACK_WIDTH};
 use crate::pdk::rules::*;
-use crate::pdk::{Layer, Nm};
+use crate::pdk::{Nm, GRID};
+use crate::units::{format_quantity, format_significant};
 
 pub const MAX_BITS: u32 = 6;
+pub const IREF_MIN: f64 = 1e-6;
+pub const IREF_MAX: f64 = 100e-6;
 pub const UNIT_L: Nm = 2000;
 const WIDTH_PER_UA: Nm = 400; // unit width per uA of IREF, for an equal drop across the ladder
-const ROW_GAP: Nm = 480; // diffusion to diffusion
-const RING_CLEAR: Nm = 500; // ring met1 to the nearest device pad
-const TRACK_CLEAR: Nm = 500; // ring met1 to the first track's met1
+pub const MAX_FINGER_WIDTH: Nm = 10_000; // wider units are split, to keep LU.2's 15 um to the ring
+
+// Neighbouring devices share their implants, and their li1 columns and met2 risers stand
+// farther apart than their diffusions, so diffusion spacing sets the row.
+const ROW_GAP: Nm = DIFFTAP_SPACE;
+
+// The ring's tap faces n-diffusion at the row's ends and met1 pads above and below it.
+const RING_CLEAR: Nm = DIFFTAP_SPACE;
+const _: () = assert!(RING_CLEAR >= 2 * SDM_ENCLOSURE && RING_CLEAR >= LI_SPACE && RING_CLEAR >= MET1_SPACE);
+const TRACK_CLEAR: Nm = MET1_SPACE; // ring met1 to the first track's met1
+
+// Sum and dump leave the channel side by side at the row centre, so that one's riser clears
+// the other's landing.
+const PORT_OFFSET: Nm = (LANDING_HALF + RISER_HALF + MET2_SPACE) / 2;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct DividerPair {
@@ -36,33 +50,43 @@ impl DividerPair {
     pub fn new(bits: u32, iref: f64) -> Result<Self> {
         Self::check_bits(bits)?;
         Self::check_iref(iref)?;
-        let width = ((iref * 1e6 * WIDTH_PER_UA as f64 / 10.0).round() as Nm * 10).max(mos::MIN_WIDTH);
+        let total = ((iref * 1e6 * WIDTH_PER_UA as f64 / 10.0).round() as Nm * 10).max(mos::MIN_WIDTH);
+        let fingers = (total + MAX_FINGER_WIDTH - 1) / MAX_FINGER_WIDTH;
+        let width = ((total as f64 / fingers as f64 / 10.0).round() as Nm * 10).max(mos::MIN_WIDTH);
         Ok(DividerPair {
             bits,
             unit: Mos {
                 kind: MosKind::Nfet,
                 w: width,
                 l: UNIT_L,
-                fingers: 1,
+                fingers: fingers as u32,
             },
         })
     }
 
-    pub fn check_bits(bits: u32) -> Result<()> {
-        ensure!(
-            (1..=MAX_BITS).contains(&bits),
-            "a divider has 1 to {MAX_BITS} bits, not {bits}"
-        );
-        Ok(())
+    /// Checks a count of bits given as a number or as its decimal text, so that a count below
+    /// zero or too large for any integer type is still reported as written.
+    pub fn check_bits(bits: impl std::fmt::Display) -> Result<u32> {
+        let text = bits.to_string();
+        text.parse::<u32>()
+            .ok()
+            .filter(|bits| (1..=MAX_BITS).contains(bits))
+            .with_context(|| format!("a divider has 1 to {MAX_BITS} bits, not {text}"))
     }
 
     pub fn check_iref(iref: f64) -> Result<()> {
-        ensure!(
-            iref.is_finite() && (1e-6..=100e-6).contains(&iref),
-            "the dividers are drawn for 1 uA to 100 uA, not {} uA",
-            iref * 1e6
-        );
-        Ok(())
+        let (least, most) = (IREF_MIN, IREF_MAX);
+        if (least..=most).contains(&iref) {
+            return Ok(());
+        }
+
+        // A value just past a limit rounds onto it at 4 digits, so it is shown in full instead.
+        let limits = [format_quantity(least, "A"), format_quantity(most, "A")];
+        let mut shown = format_quantity(iref, "A");
+        if limits.contains(&shown) {
+            shown = format_significant(iref, "A", 15);
+        }
+        bail!("the dividers are drawn for {} to {}, not {shown}", limits[0], limits[1])
     }
 
     pub fn name(&self) -> String {
@@ -80,8 +104,10 @@ impl DividerPair {
         cell.port("bin", Direction::InOut, Signal::Analog);
         let sum = cell.port("sum", Direction::InOut, Signal::Analog);
         let dump = cell.port("dump", Direction::InOut, Signal::Analog);
-        cell.port("ena", Direction::Input, Signal::Analog);
-        cell.port("enb", Direction::Input, Signal::Analog);
+        for side in ["a", "b"] {
+            cell.port(&format!("en{side}"), Direction::Input, Signal::Digital);
+            cell.port(&format!("en{side}_n"), Direction::Input, Signal::Digital);
+        }
         for side in ["a", "b"] {
             for suffix in ["", "_n"] {
                 for bit in 0..self.bits {
@@ -89,11 +115,13 @@ impl DividerPair {
                 }
             }
         }
+        let vdd = cell.port("vdd", Direction::InOut, Signal::Supply);
         let vss = cell.port("vss", Direction::Ground, Signal::Supply);
 
         // DEVICES
-        let alpha = self.ladder(&mut cell, "a", sum, dump, vss);
-        let beta = self.ladder(&mut cell, "b", sum, dump, vss);
+        let rails = Rails { sum, dump, vdd, vss };
+        let alpha = self.ladder(&mut cell, "a", rails);
+        let beta = self.ladder(&mut cell, "b", rails);
         let dummy = |cell: &mut Cell, name: &str| cell.add_mos(name, self.unit, vss, vss, vss, vss);
         let left = dummy(&mut cell, "XDUMMY_L");
         let middle = dummy(&mut cell, "XDUMMY_M");
@@ -115,17 +143,21 @@ impl DividerPair {
             place.mirrored = mirrored;
         }
 
-        cell.layout = self.draw(&cell, &alpha, &beta, vss)?;
+        cell.layout = self.draw(&cell, &alpha, &beta, rails)?;
         Ok(cell)
     }
 
     /// Adds one ladder. Node k of the ladder carries bit (bits - 1 - k); the last node also
-    /// carries the terminating branch, which always goes to sum, so sum takes (b + 1) / 2^n.
-    fn ladder(&self, cell: &mut Cell, side: &str, sum: NetId, dump: NetId, vss: NetId) -> Ladder {
+    /// carries the terminating branch, whose switches follow the enable, so sum takes
+    /// (b + 1) / 2^n. Every ladder gate is at VDD, and a disabled ladder sends all of its
+    /// branches to dump, because the codes on its bit switches are then low.
+    fn ladder(&self, cell: &mut Cell, side: &str, rails: Rails) -> Ladder {
+        let Rails { sum, dump, vdd, vss } = rails;
         let upper = side.to_uppercase();
         let input = cell.net(&format!("{side}in"));
         let enable = cell.net(&format!("en{side}"));
-        let mut nets = vec![input, enable];
+        let disable = cell.net(&format!("en{side}_n"));
+        let mut nets = vec![input, enable, disable];
         let mut row = Vec::new();
         let mut node = input;
         for k in 0..self.bits {
@@ -133,48 +165,50 @@ impl DividerPair {
             if k > 0 {
                 let next = cell.net(&format!("{side}_n{k}"));
                 nets.push(next);
-                row.push(cell.add_mos(&format!("X{upper}_S{k}"), self.unit, node, enable, next, vss));
+                row.push(cell.add_mos(&format!("X{upper}_S{k}"), self.unit, node, vdd, next, vss));
                 node = next;
             }
             let leg = cell.net(&format!("{side}_l{bit}"));
             let on = cell.net(&format!("{side}{bit}"));
             let off = cell.net(&format!("{side}{bit}_n"));
             nets.extend([leg, on, off]);
-            row.push(cell.add_mos(&format!("X{upper}_U{bit}"), self.unit, node, enable, leg, vss));
+            row.push(cell.add_mos(&format!("X{upper}_U{bit}"), self.unit, node, vdd, leg, vss));
             row.push(cell.add_mos(&format!("X{upper}_W{bit}S"), self.unit, leg, on, sum, vss));
             row.push(cell.add_mos(&format!("X{upper}_W{bit}D"), self.unit, leg, off, dump, vss));
         }
         let leg = cell.net(&format!("{side}_lt"));
         nets.push(leg);
-        row.push(cell.add_mos(&format!("X{upper}_UT"), self.unit, node, enable, leg, vss));
-        row.push(cell.add_mos(&format!("X{upper}_WT"), self.unit, leg, enable, sum, vss));
+        row.push(cell.add_mos(&format!("X{upper}_UT"), self.unit, node, vdd, leg, vss));
+        row.push(cell.add_mos(&format!("X{upper}_WTS"), self.unit, leg, enable, sum, vss));
+        row.push(cell.add_mos(&format!("X{upper}_WTD"), self.unit, leg, disable, dump, vss));
         Ladder { row, nets }
     }
 
-    fn draw(&self, cell: &Cell, alpha: &Ladder, beta: &Ladder, vss: NetId) -> Result<Layout> {
+    fn draw(&self, cell: &Cell, alpha: &Ladder, beta: &Ladder, rails: Rails) -> Result<Layout> {
         let mut layout = Layout::default();
         let mut below = Vec::new();
         let mut above = Vec::new();
         let mut devices: Option<Rect> = None;
         for device in &cell.devices {
-            let geom = mos::draw(device, false)?;
+            let geom = mos::draw(device)?;
+            let extent = geom
+                .layout
+                .bbox()
+                .with_context(|| format!("{}: {} draws nothing", cell.name, device.name))?;
+            devices = Some(devices.map_or(extent, |d| d.union(&extent)));
             below.extend(geom.below);
             above.extend(geom.above);
-            let outline =
-                mos::outline(device.mos.l, device.mos.w, device.mos.fingers).shifted(device.place.x, device.place.y);
-            devices = Some(devices.map_or(outline, |d| d.union(&outline)));
             layout.extend(geom.layout);
         }
         let devices = devices.with_context(|| format!("{} has no devices", cell.name))?;
 
         // SHARED IMPLANTS
-        let diffusion = Rect::new(devices.x0, 0, devices.x1, self.unit.w);
-        layout.add(Layer::Nsdm, diffusion.grow(SDM_ENCLOSURE), None);
-        layout.add(Layer::Lvtn, diffusion.grow(LVTN_GATE_ENCLOSURE), None);
+        let tallest = cell.devices.iter().map(|d| d.mos.w).max().unwrap_or(self.unit.w);
+        layout.extend(mos::implants(Rect::new(devices.x0, 0, devices.x1, tallest)));
 
         // GUARD RING
         let inner = devices.grow(RING_CLEAR);
-        layout.extend(ring::draw(inner, vss));
+        layout.extend(ring::draw(inner, rails.vss));
         let outer = inner.grow(RING_WIDTH);
         let ring_bottom = inner.y0 - RING_WIDTH / 2;
         let ring_top = inner.y1 + RING_WIDTH / 2;
@@ -195,8 +229,16 @@ impl DividerPair {
             left: outer.x0,
             right: outer.x1,
         };
-        let mut wires_below = self.wires(cell, &below, alpha, beta, vss, ring_bottom);
-        let mut wires_above = self.wires(cell, &above, alpha, beta, vss, ring_top);
+        let centre = ((devices.x0 + devices.x1) / 2).div_euclid(GRID) * GRID;
+        let mut wires_below = self.wires(cell, &below, alpha, beta, rails.vss, ring_bottom);
+        let mut wires_above = self.wires(cell, &above, alpha, beta, rails.vss, ring_top);
+        for wire in &mut wires_below {
+            if wire.net == rails.sum {
+                wire.port_x = Some(centre - PORT_OFFSET);
+            } else if wire.net == rails.dump {
+                wire.port_x = Some(centre + PORT_OFFSET);
+            }
+        }
         for (channel, wires) in [(&below_channel, &mut wires_below), (&above_channel, &mut wires_above)] {
             let split = wires
                 .iter()
@@ -225,7 +267,8 @@ impl DividerPair {
     }
 
     /// Every net that reaches the channel, with its risers: shared nets first, then alpha's,
-    /// then beta's. Ports run to the cell edge on their own ladder's side.
+    /// then beta's. Ports run to the cell edge on their own ladder's side, and sum and dump
+    /// leave at the row centre, so that both ladders see the same bus resistance.
     fn wires(
         &self,
         cell: &Cell,
@@ -270,4 +313,12 @@ impl DividerPair {
             })
             .collect()
     }
+}
+
+#[derive(Clone, Copy)]
+struct Rails {
+    sum: NetId,
+    dump: NetId,
+    vdd: NetId,
+    vss: NetId,
 }

@@ -1,7 +1,6 @@
 //! A closed p-tap guard ring, with li1 and met1 over its whole length.
 
-use super::{Label, Layout, Rect};
-use crate::circuit::NetId;
+use crate::geom::{Label, Layout, NetId, Rect};
 use crate::pdk::rules::*;
 use crate::pdk::{Layer, Nm};
 

@@ -6,28 +6,14 @@
 use super::Nm;
 
 // DIFFUSION AND TAP
-pub const DIFF_WIDTH: Nm = 150; // difftap.1
 pub const DIFFTAP_SPACE: Nm = 270; // difftap.3
-
-// POLY
-pub const POLY_WIDTH: Nm = 150; // poly.1a
-pub const POLY_SPACE: Nm = 210; // poly.2
-pub const POLY_ENDCAP: Nm = 130; // poly.8, poly past diffusion
-pub const POLY_DIFF_SPACE: Nm = 75; // poly.4
 
 // LICON
 pub const LICON_SIZE: Nm = 170; // licon.1
 pub const LICON_SPACE: Nm = 170; // licon.2
-pub const LICON_DIFF_ENCLOSURE: Nm = 60; // licon.5c, the larger of the two directions
-pub const LICON_GATE_SPACE: Nm = 55; // licon.11
-pub const LICON_POLY_ENCLOSURE: Nm = 80; // licon.8a, the larger of the two directions
-pub const POLY_LICON_DIFF_SPACE: Nm = 190; // licon.14
 pub const NPC_LICON_ENCLOSURE: Nm = 100; // licon.15
-pub const TAP_LICON_ENCLOSURE: Nm = 120; // licon.7
-pub const NPC_WIDTH: Nm = 270; // npc.1
 
 // LOCAL INTERCONNECT
-pub const LI_WIDTH: Nm = 170; // li.1
 pub const LI_SPACE: Nm = 170; // li.3
 pub const LI_LICON_ENCLOSURE: Nm = 80; // li.5
 
@@ -35,17 +21,14 @@ pub const LI_LICON_ENCLOSURE: Nm = 80; // li.5
 pub const MCON_SIZE: Nm = 170; // ct.1
 pub const MCON_SPACE: Nm = 190; // ct.2
 pub const MET1_MCON_ENCLOSURE: Nm = 60; // m1.5, the larger of the two directions
-pub const MET1_WIDTH: Nm = 140; // m1.1
 pub const MET1_SPACE: Nm = 140; // m1.2
 
 // VIA AND MET2
 pub const VIA_SIZE: Nm = 150; // via.1a
 pub const VIA_SPACE: Nm = 170; // via.2
 pub const MET_VIA_ENCLOSURE: Nm = 85; // via.5a and m2.5, the larger of the two directions
-pub const MET2_WIDTH: Nm = 140; // m2.1
 pub const MET2_SPACE: Nm = 140; // m2.2
 
 // IMPLANTS AND THRESHOLD ADJUST
 pub const SDM_ENCLOSURE: Nm = 125; // nsd.5a and psd.5a
-pub const SDM_WIDTH: Nm = 380; // nsd.1, psd.1
 pub const LVTN_GATE_ENCLOSURE: Nm = 180; // lvtn.4b

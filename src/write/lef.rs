@@ -7,7 +7,7 @@ use lef21::{
 };
 
 use crate::circuit::{Cell, Direction, Signal};
-use crate::layout::Rect;
+use crate::geom::Rect;
 use crate::pdk::Layer;
 
 fn decimal(nm: i64) -> LefDecimal {

@@ -2,7 +2,7 @@ use std::fmt::Write;
 
 use super::microns;
 use crate::circuit::Cell;
-use crate::layout::mos::SD_WIDTH;
+use crate::layout::mos;
 
 /// The cell as a SPICE subcircuit, for LVS and for simulation before extraction.
 pub fn netlist(cell: &Cell) -> String {
@@ -15,16 +15,7 @@ pub fn netlist(cell: &Cell) -> String {
     writeln!(out, ".subckt {} {}", cell.name, ports.join(" ")).unwrap();
     for device in &cell.devices {
         let mos = device.mos;
-        let fingers = mos.fingers as i64;
-
-        // Source and drain columns alternate, a source first. Each column's perimeter is
-        // counted whole, as Magic extracts it.
-        let (mut area, mut perimeter) = ([0i64; 2], [0i64; 2]);
-        for column in 0..=fingers {
-            let terminal = (column % 2) as usize;
-            area[terminal] += SD_WIDTH * mos.w;
-            perimeter[terminal] += 2 * (SD_WIDTH + mos.w);
-        }
+        let terminals = mos::terminals(&mos);
         writeln!(
             out,
             "{} {} {} {} {} {} w={} l={} nf={} ad={:.4} as={:.4} pd={} ps={}",
@@ -36,11 +27,11 @@ pub fn netlist(cell: &Cell) -> String {
             mos.kind.model(),
             microns(mos.total_width()),
             microns(mos.l),
-            fingers,
-            area[1] as f64 * 1e-6,
-            area[0] as f64 * 1e-6,
-            microns(perimeter[1]),
-            microns(perimeter[0]),
+            mos.fingers,
+            terminals.drain_area as f64 * 1e-6,
+            terminals.source_area as f64 * 1e-6,
+            microns(terminals.drain_perimeter),
+            microns(terminals.source_perimeter),
         )
         .unwrap();
     }

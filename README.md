@@ -32,11 +32,12 @@ means the block is signed off. `SIGNOFF OPEN` means that everything that failed 
 `signoff/pending` holds one row for each item that is not met or not built yet, as a key and a
 reason:
 
-    schmitt:spec:*          every row stays open until the laid-out block meets it after extraction
-    unbuilt:cell:a1         A1 is not laid out yet
+    schmitt:spec:trip_error     the slow-ramp trip bench needs the whole block
+    unbuilt:cell:a1             A1 is not laid out yet
 
-Keys of the form `NAME:CHECK:ITEM` are sign-off items (`*` matches any); signoff still runs and
-prints them, but their failure does not fail the run. Keys starting with `unbuilt:` name cells,
+Keys of the form `NAME:CHECK:ITEM` are sign-off items; signoff still runs and prints them, but
+their failure does not fail the run. Each unmet row is named on its own line, so that a met row
+that breaks fails the run. Keys starting with `unbuilt:` name cells,
 checks, studies, faults and views that do not exist yet. A row is removed once nothing fails under
 it. The list is empty only when the whole specification is built and met.
 
@@ -44,17 +45,23 @@ it. The list is empty only when the whole specification is built and met.
 
 | command | what it does |
 |---|---|
-| `raisize schmitt --iref 10u --bits 3 --out build/` | writes the cells of the Schmitt trigger under `build/schmitt/` as `.spice`, `.gds` and `.lef` |
+| `raisize schmitt --iref 10u --bits 3 --out build/` | writes the cells of the Schmitt trigger under `build/schmitt/` as `.spice`, `.gds` and `.lef`, for IREF of 1 uA to 100 uA and 1 to 6 bits |
 | `raisize tables --lib lvt --vdd 1.2` | sweeps `nfet_01v8_lvt` and `pfet_01v8_lvt` at every corner of `signoff/schmitt.limits.toml` and writes gm/ID tables and threshold spreads under `build/tables/CORNER/`, checking one lookup a corner and device against an operating point |
 
+`raisize schmitt` replaces `OUT/schmitt/` whole with the views that it has just written, so no
+view of an earlier run is left beside them. It refuses to start, and changes nothing, when that
+folder holds anything other than `.spice`, `.gds` and `.lef` files.
+
 `make tables` runs the second command, and `make study-op` the operating-point study of
-`doc/operating_point.rst` on top of it.
+`doc/operating_point.rst` on top of it. `make edges` writes the cells at the edges of the
+accepted range (1 and 6 bits at 10 uA, 3 bits at 1 uA and 100 uA) under `build/edges/`, and
+`make signoff-edges` signs each off with `signoff/edges/schmitt.toml`; `make test` runs both.
 
 The Schmitt trigger's cells so far:
 
 | cell | contents |
 |---|---|
-| `mocd3` | the alpha and beta MOSFET-only current dividers, two 3-bit NMOS ladders in one mirrored row of unit devices inside a p-tap guard ring |
+| `mocd3` | the alpha and beta MOSFET-only current dividers, two 3-bit NMOS ladders in one mirrored row of unit devices inside a p-tap guard ring (`doc/mocd.rst`) |
 
 ## Layout of the repository
 
@@ -62,6 +69,6 @@ The Schmitt trigger's cells so far:
 |---|---|
 | `src/` | the description (`circuit.rs`), SKY130 layers and rules (`pdk/`), generators (`layout/`), writers (`write/`) and blocks (`blocks/`) |
 | `benches/` | ngspice testbenches that signoff runs on the extracted netlists |
-| `signoff/` | the sign-off configuration, the copied limits and the pending list |
+| `signoff/` | the sign-off configurations (`schmitt.toml`, and `edges/schmitt.toml` for the edge cells), the rows of the whole block, the copied limits and the pending list |
 | `doc/` | the design review table and reports |
 | `tests/` | cargo tests, their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
