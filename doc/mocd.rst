@@ -171,7 +171,9 @@ Edges of the accepted range
 ``make edges`` writes four more cells, and ``make signoff-edges`` runs
 ``signoff run signoff/edges/schmitt.toml`` on each, as CI does. They pass lock, drc, lvs, pex and
 lef in the same CI run. Their spec rows are those of the whole block, which stay open, and no
-bench measures their division error.
+bench measures their division error. Outside CI, on the same commit, sixteen more cells passed
+drc, lvs and lef: 3 bits at 1.05, 1.1, 2, 5, 17.5, 33.3, 37.3, 50, 75.1 and 99.99 uA, 2, 4 and 5
+bits at 10 uA, 1 bit at 1 uA and 100 uA, and 6 bits at 1 uA.
 
 .. list-table:: Edge cells
    :header-rows: 1
@@ -200,8 +202,8 @@ bench measures their division error.
 Switching charge
 ----------------
 
-``make study-charge`` (``benches/study/divider_charge.sp``) runs the extracted cell with sum and
-dump held at 0.15 V, both feeds always on and 1 ns enable edges, and prints the charge that reaches
+``make study-charge`` (``benches/study/divider_charge.sp``, run on main at commit 9f302c6 on
+2026-12-25) runs the extracted cell with sum and dump held at 0.15 V, both feeds always on and 1 ns enable edges, and prints the charge that reaches
 sum beyond the DC step. The first cell switched its ladders by their gates. In this one the gates
 stay at VDD and the edge moves only the bit switches.
 
