@@ -16,7 +16,7 @@ const MCON_PITCH: Nm = MCON_SIZE + MCON_SPACE;
 const VIA_PITCH: Nm = VIA_SIZE + VIA_SPACE;
 const SD_LICON_END: Nm = 120; // diffusion past the end contacts of a column
 const COLUMN_HALF: Nm = LICON_SIZE / 2 + LI_LICON_ENCLOSURE;
-pub const PAD_HALF: Nm = VIA_SIZE / 2 + MET_VIA_ENCLOSURE; // met1 pad and met2 riser
+const PAD_HALF: Nm = VIA_SIZE / 2 + MET_VIA_ENCLOSURE; // met1 pad and met2 riser
 const GATE_LICON_MARGIN: Nm = 90; // poly past a gate contact along the channel
 const GATE_LICONS_MAX: Nm = 4;
 
