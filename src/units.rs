@@ -16,9 +16,6 @@ const PREFIXES: &[(&str, f64)] = &[
     ("a", 1e-18),
 ];
 
-// Prefixes for writing a value out, from 1e-18 up in steps of 1e3
-const ENGINEERING: [&str; 11] = ["a", "f", "p", "n", "u", "m", "", "k", "M", "G", "T"];
-
 /// Reads a value such as 10u, 20MHz, 150f or 1.5e-6, with an optional unit that must be `unit`.
 pub fn parse_quantity(text: &str, unit: &str) -> Result<f64> {
     let trimmed = text.trim();
@@ -76,7 +73,8 @@ pub fn format_significant(value: f64, unit: &str, digits: usize) -> String {
     let (mantissa, exponent) = scientific.split_once('e').unwrap();
     let exponent: i32 = exponent.parse().unwrap();
     let figures = mantissa.replace('.', "");
-    let step = exponent.div_euclid(3).clamp(-6, 4);
+    let steps = || PREFIXES.iter().map(|&(_, scale)| scale.log10().round() as i32 / 3);
+    let step = exponent.div_euclid(3).clamp(steps().min().unwrap(), steps().max().unwrap());
     let whole = 1 + exponent - 3 * step; // figures before the point
 
     let mut number = if whole <= 0 {
@@ -93,7 +91,17 @@ pub fn format_significant(value: f64, unit: &str, digits: usize) -> String {
     if value < 0.0 {
         number.insert(0, '-');
     }
-    joined(&number, ENGINEERING[(step + 6) as usize])
+    joined(&number, prefix(step))
+}
+
+/// The prefix of 10^(3 step), and none for step 0. Both sides of the comparison are the
+/// correctly rounded value of the same decimal, so they are equal exactly.
+fn prefix(step: i32) -> &'static str {
+    let scale: f64 = format!("1e{}", 3 * step).parse().unwrap_or(f64::NAN);
+    PREFIXES
+        .iter()
+        .find(|&&(name, value)| value == scale && name != "meg")
+        .map_or("", |&(name, _)| name)
 }
 
 fn exponent_follows(rest: &str) -> bool {

@@ -52,7 +52,7 @@ impl DividerPair {
         Self::check_iref(iref)?;
         let total = ((iref * 1e6 * WIDTH_PER_UA as f64 / 10.0).round() as Nm * 10).max(mos::MIN_WIDTH);
         let fingers = (total + MAX_FINGER_WIDTH - 1) / MAX_FINGER_WIDTH;
-        let width = ((total as f64 / fingers as f64 / 10.0).round() as Nm * 10).max(mos::MIN_WIDTH);
+        let width = (total as f64 / fingers as f64 / 10.0).round() as Nm * 10;
         Ok(DividerPair {
             bits,
             unit: Mos {
