@@ -3,7 +3,7 @@ RAISIZE := target/release/raisize
 IREF ?= 10u
 BITS ?= 3
 
-.PHONY: all tool layout edges tables test signoff signoff-edges clean study-charge study-op
+.PHONY: all tool layout edges tables amp test signoff signoff-edges clean study-charge study-op study-gbw
 
 all: layout
 
@@ -26,12 +26,17 @@ edges: tool
 tables: tool
 	$(RAISIZE) tables --lib lvt --vdd 1.2
 
-test: layout edges tables
+# A1's GBW and A3's load are the values that doc/amp.rst gives the reasons for.
+amp: tool
+	$(RAISIZE) amp --role a1 --gbw 6MHz --cl 300f --pm 60
+	$(RAISIZE) amp --role a3 --gbw 1.5MHz --cl 1p --pm 60
+
+test: layout edges tables amp
 	$(CARGO) test --release --locked
 	signoff run signoff/schmitt.toml
 	$(MAKE) signoff-edges
 
-signoff: layout
+signoff: layout amp
 	signoff run signoff/schmitt.toml
 
 # Every edge is run, and the target fails if any of them failed.
@@ -71,3 +76,41 @@ study-charge: layout
 study-op: layout tables
 	signoff extract signoff/schmitt.toml mocd3
 	benches/study/operating_point
+
+# A1's predicted GBW against a loop-gain probe in its loop through M3 and C_X, on the design
+# and on copies with the compensation capacitor doubled and halved. The design must land within
+# 30% of the prediction, and both copies outside it.
+# Each run takes its corner from the header that `raisize tables` wrote for it.
+GBW_CORNERS := tt ss_hot fs_cold
+study-gbw: amp
+	@set -e; status=0; for name in $(GBW_CORNERS); do \
+	  gbw=$$(awk -v c=$$name '$$1 == c ".gbw_mhz" { print $$3 * 1e6 }' build/amp/amp_a1.predicted); \
+	  cin=$$(awk -v c=$$name '$$1 == c ".input_cap_ff" { print $$3 * 1e-15 }' build/amp/amp_a1.predicted); \
+	  [ -n "$$gbw" ] && [ -n "$$cin" ] || { echo "$$name: no prediction in build/amp/amp_a1.predicted"; exit 1; }; \
+	  for copy in design doubled halved; do \
+	    dir=build/study/gbw_probe/$$name/$$copy; \
+	    rm -rf $$dir; mkdir -p $$dir; \
+	    cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit $$dir/.spiceinit; \
+	    cp benches/study/op_parts.sp $$dir/; \
+	    case $$copy in design) scale=1;; doubled) scale=2;; halved) scale=0.5;; esac; \
+	    awk -v s=$$scale '/^XCC / { for (i = 1; i <= NF; i++) if ($$i ~ /^l=/) $$i = "l=" substr($$i, 3) * s } { print }' \
+	      build/amp/amp_a1.spice > $$dir/amp_a1.spice; \
+	    printf '.csparam gbw_predicted = %s\n.csparam cin_predicted = %s\n' $$gbw $$cin > $$dir/prediction.spice; \
+	    cp build/tables/$$name/corner.spice $$dir/; \
+	    (cd $$dir && ngspice -b $(CURDIR)/benches/study/gbw_probe.sp > ngspice.log 2>&1) \
+	      || { echo "$$name $$copy: ngspice failed, see $$dir/ngspice.log"; exit 1; }; \
+	    if grep -qiE 'error|failed' $$dir/ngspice.log \
+	      || [ $$(grep -cE '^probe\.\w+ = -?[0-9]' $$dir/ngspice.log) -ne 7 ]; then \
+	      echo "$$name $$copy: figures missing, see $$dir/ngspice.log"; exit 1; fi; \
+	    grep -E '^probe\.' $$dir/ngspice.log | sed "s/^/$$name $$copy /"; \
+	    ratio=$$(awk '$$1 == "probe.ratio" { print $$3 }' $$dir/ngspice.log); \
+	    check=$$(awk '$$1 == "probe.check_miss_pct" { print $$3 }' $$dir/ngspice.log); \
+	    inside=$$(awk -v r=$$ratio 'BEGIN { print (r >= 0.7 && r <= 1.3) ? 1 : 0 }'); \
+	    sound=$$(awk -v e=$$check 'BEGIN { print (e >= -1 && e <= 1) ? 1 : 0 }'); \
+	    [ $$sound = 1 ] || { echo "$$name $$copy: the probe misses its check loop by $$check%"; status=1; }; \
+	    case $$copy in \
+	      design) [ $$inside = 1 ] || { echo "$$name: the probe is $$ratio times the prediction, outside 30%"; status=1; };; \
+	      *) [ $$inside = 0 ] || { echo "$$name $$copy: the probe is $$ratio times the prediction, inside 30%, so a factor of 2 goes unseen"; status=1; };; \
+	    esac; \
+	  done; \
+	done; exit $$status

@@ -44,7 +44,11 @@ means that the part the finding concerns does not exist; that part has its row o
      - The loop is budgeted with its second-order transfer function, in which A1's delay is at
        least R3 C_X, and R3, the input pair area and A1's unity-gain frequency are settled
        together on the schematic. A2 is a cascade of low-gain wideband stages.
-     - Not built yet (``unbuilt:cell:a1``, ``unbuilt:cell:a2``, ``unbuilt:study:gbw``,
+     - ``make study-gbw`` (outside CI) probes A1 in its loop through M3 and C_X at tt, ss_hot
+       and fs_cold, and the rows ``a1_gbw`` and ``a1_phase_margin`` hold A1 on its schematic in
+       ``signoff run signoff/schmitt.toml`` (``doc/amp.rst``). The folded A1 reaches only 4.5 MHz
+       to 6.3 MHz, so the loop is slow rather than underdamped (61.5 to 61.9 degrees in the
+       loop), and ``a1_gbw`` is open. A2 is not built yet (``unbuilt:cell:a2``,
        ``schmitt:spec:opening_error``).
    * - R5, M3 leaves the triode region below IREF
      - high
@@ -200,7 +204,9 @@ cell. R21 to R25 are not in a table yet; the parts that they concern are on the 
      - ``make study-op`` (figures ``m3.*``). The trade-off in ``doc/operating_point.rst``
        (figures ``tradeoff.*``) shows that with this R3 the opening row is still at risk, from
        the divider's capacitance at X. The servo and M3 cells are not built yet
-       (``unbuilt:cell:m3``).
+       (``unbuilt:cell:m3``). ``make study-gbw`` measures R3 at zero VDS through the study's
+       ideal servo at tt, ss_hot and fs_cold (4.98, 6.02 and 4.61 kOhm) with A1 in place, and
+       the offset rows of A1 and A3 hold their part of the budget (``doc/amp.rst``).
    * - R14, 8 kOhm cannot carry IREF at the cold corners
      - high
      - R3 of 5 kOhm. M3 of 4.8/1 um carries at least 16.9 uA with Y at VDD (sf_cold and fs_cold),
@@ -228,6 +234,9 @@ unless another run is named.
        and A3.
      - ``divider.error_sum_up_lsb`` and ``divider.error_sum_down_lsb`` in
        ``signoff run signoff/schmitt.toml``, listed in ``doc/mocd.rst``. No row holds them yet.
+       X against D is Vos1 less Vos3: the rows ``a1_offset`` and ``a3_offset`` (sigma of 40
+       seeds at tt, 0.856 mV and 1.478 mV) and the systematic offsets printed by the offset
+       benches, which agree between A1 and A3 within 0.5 mV at every corner (``doc/amp.rst``).
    * - R16, enabling a ladder by its gates kicks X
      - high
      - Every ladder gate is at VDD, and the enable acts on the bit switches and the terminating

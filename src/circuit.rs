@@ -83,6 +83,29 @@ impl MosInstance {
     }
 }
 
+/// A `cap_mim_m3_1` of `w` by `l`.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct MimCap {
+    pub w: Nm,
+    pub l: Nm,
+}
+
+impl MimCap {
+    pub const FARADS_PER_UM2: f64 = 2e-15; // the kit's nominal sw_cap_mim_ca
+
+    pub fn capacitance(&self) -> f64 {
+        self.w as f64 * self.l as f64 * 1e-6 * Self::FARADS_PER_UM2
+    }
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct MimInstance {
+    pub name: String,
+    pub cap: MimCap,
+    pub top: NetId,
+    pub bottom: NetId,
+}
+
 #[derive(Clone, Debug, Default)]
 pub struct Cell {
     pub name: String,
@@ -90,6 +113,7 @@ pub struct Cell {
     pub nets: Vec<String>,
     pub ports: Vec<Port>,
     pub devices: Vec<MosInstance>,
+    pub caps: Vec<MimInstance>,
     pub layout: Layout,
 }
 
@@ -148,5 +172,21 @@ impl Cell {
             place: Placement::default(),
         });
         self.devices.len() - 1
+    }
+}
+
+impl Cell {
+    pub fn add_mim(&mut self, name: &str, cap: MimCap, top: NetId, bottom: NetId) {
+        assert!(
+            self.caps.iter().all(|c| c.name != name) && self.devices.iter().all(|d| d.name != name),
+            "device {name} added twice to {}",
+            self.name
+        );
+        self.caps.push(MimInstance {
+            name: name.to_string(),
+            cap,
+            top,
+            bottom,
+        });
     }
 }

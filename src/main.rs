@@ -4,8 +4,9 @@ use std::process::ExitCode;
 use anyhow::{anyhow, bail, ensure, Context, Result};
 use clap::{Parser, Subcommand};
 
+use raisize::blocks::amp::{Amp, Role, Targets};
 use raisize::blocks::divider::DividerPair;
-use raisize::limits::DEFAULT_LIMITS;
+use raisize::limits::{self, DEFAULT_LIMITS};
 use raisize::sizing::tables;
 use raisize::units::parse_quantity;
 use raisize::write::write_views;
@@ -32,6 +33,30 @@ enum Command {
         #[arg(long, default_value = "3", allow_hyphen_values = true)]
         bits: String,
         /// Build folder; the views go to OUT/schmitt/
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+    },
+    /// Size A1 or A3 by gm/ID from the device tables and write its schematic and predicted figures
+    Amp {
+        /// Which amplifier: a1 (holds X through M3) or a3 (holds D)
+        #[arg(long, allow_hyphen_values = true)]
+        role: String,
+        /// Least unity-gain frequency at every corner, such as 20MHz
+        #[arg(long, allow_hyphen_values = true)]
+        gbw: String,
+        /// Load capacitance at the output, such as 300f
+        #[arg(long, allow_hyphen_values = true)]
+        cl: String,
+        /// Least phase margin at every corner, in degrees
+        #[arg(long, allow_hyphen_values = true)]
+        pm: String,
+        /// Folder of the device tables that `raisize tables` writes
+        #[arg(long, default_value = "build/tables")]
+        tables: PathBuf,
+        /// Limits file whose corners are sized for
+        #[arg(long, default_value = DEFAULT_LIMITS)]
+        limits: PathBuf,
+        /// Build folder; the files go to OUT/amp/
         #[arg(long, default_value = "build")]
         out: PathBuf,
     },
@@ -137,10 +162,70 @@ fn tables(lib: &str, vdd_text: &str, limits: &Path, out: &Path, jobs_text: Optio
     Ok(())
 }
 
+#[allow(clippy::too_many_arguments)]
+fn amp(
+    role_text: &str,
+    gbw_text: &str,
+    load_text: &str,
+    pm_text: &str,
+    tables_folder: &Path,
+    limits_path: &Path,
+    out: &Path,
+) -> Result<()> {
+    let role = Role::parse(role_text).with_context(|| format!("--role {role_text}"))?;
+    let gbw = parse_quantity(gbw_text, "Hz").with_context(|| format!("--gbw {gbw_text}"))?;
+    let load = parse_quantity(load_text, "F").with_context(|| format!("--cl {load_text}"))?;
+    let pm = parse_quantity(pm_text, "deg").with_context(|| format!("--pm {pm_text}"))?;
+    let targets = Targets { gbw, load, pm };
+    targets.check()?;
+
+    let corners = limits::read_corners(limits_path)?;
+    let tables = tables::load_all(tables_folder, &corners)?;
+    let sized = Amp::size(role, targets, &tables)?;
+
+    let command = format!("raisize amp --role {role_text} --gbw {gbw_text} --cl {load_text} --pm {pm_text}");
+    let cell = sized.build();
+    let folder = out.join("amp");
+    let files = [
+        (format!("{}.spice", cell.name), raisize::write::spice::netlist(&cell)),
+        (format!("{}.predicted", cell.name), sized.figures_text(&command)),
+    ];
+    let written = raisize::write::write_files(&folder, &files)?;
+
+    let worst = sized
+        .predictions
+        .iter()
+        .min_by(|a, b| a.phase_margin.total_cmp(&b.phase_margin))
+        .context("no corner was predicted")?;
+    eprintln!(
+        "{}: {} devices, input pair {} x 10/1 um, Cc {:.0} fF, {:.1} uA at rest, least phase margin {:.1} deg at {}",
+        cell.name,
+        cell.devices.len() + cell.caps.len(),
+        sized.input_fingers,
+        sized.cc.capacitance() * 1e15,
+        sized.quiescent() * 1e6,
+        worst.phase_margin,
+        worst.corner
+    );
+    for path in written {
+        println!("{}", path.display());
+    }
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match &cli.command {
         Command::Schmitt { iref, bits, out } => schmitt(iref, bits, out),
+        Command::Amp {
+            role,
+            gbw,
+            cl,
+            pm,
+            tables,
+            limits,
+            out,
+        } => amp(role, gbw, cl, pm, tables, limits, out),
         Command::Tables {
             lib,
             vdd,

@@ -74,7 +74,9 @@ pub fn format_significant(value: f64, unit: &str, digits: usize) -> String {
     let exponent: i32 = exponent.parse().unwrap();
     let figures = mantissa.replace('.', "");
     let steps = || PREFIXES.iter().map(|&(_, scale)| scale.log10().round() as i32 / 3);
-    let step = exponent.div_euclid(3).clamp(steps().min().unwrap(), steps().max().unwrap());
+    let step = exponent
+        .div_euclid(3)
+        .clamp(steps().min().unwrap(), steps().max().unwrap());
     let whole = 1 + exponent - 3 * step; // figures before the point
 
     let mut number = if whole <= 0 {

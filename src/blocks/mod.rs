@@ -1,1 +1,2 @@
+pub mod amp;
 pub mod divider;

@@ -68,6 +68,7 @@ impl Layer {
 // MODEL NAMES
 pub const NFET_LVT: &str = "sky130_fd_pr__nfet_01v8_lvt";
 pub const PFET_LVT: &str = "sky130_fd_pr__pfet_01v8_lvt";
+pub const MIM: &str = "sky130_fd_pr__cap_mim_m3_1"; // top plate first
 
 /// Shortest channel that the project draws.
 pub const L_MIN: Nm = 350;

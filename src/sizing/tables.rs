@@ -246,6 +246,46 @@ impl Table {
         Ok(blend(&below, &above, t))
     }
 
+    /// The figures of a device of tabulated length `l` that carries `id_w` amperes per um at
+    /// |VDS| = `vds`, interpolated in log ID/W between the VGS steps that bracket it.
+    pub fn at_density(&self, l: f64, id_w: f64, vds: f64) -> Result<Point> {
+        let query = format!(
+            "{} uA/um at L = {l} um, |VDS| = {vds} V in the {} {} table",
+            id_w * 1e6,
+            self.corner.name,
+            self.device.name()
+        );
+        ensure!(
+            id_w.is_finite() && id_w > 0.0,
+            "{query}: the density must be a positive number"
+        );
+        let tabulated = vds_values(&self.corner);
+        let vds_index = tabulated
+            .iter()
+            .position(|v| (v - vds).abs() <= VDS_MATCH)
+            .ok_or_else(|| anyhow!("{query}: |VDS| is not tabulated"))?;
+        let length = self
+            .lengths
+            .iter()
+            .position(|&t| (t - l).abs() <= LENGTH_MATCH * t)
+            .ok_or_else(|| anyhow!("{query}: L is not a tabulated length"))?;
+        let rows = self.sweep(length, vds_index);
+        let last = &rows[rows.len() - 1];
+        ensure!(
+            id_w <= last.id_w,
+            "{query}: above {:.4} uA/um, the density at VGS = VDD",
+            last.id_w * 1e6
+        );
+        ensure!(id_w >= rows[0].id_w, "{query}: below the density at VGS = 0");
+        let above = rows.iter().position(|r| r.id_w >= id_w).unwrap();
+        if above == 0 {
+            return Ok(point_of(&rows[0]));
+        }
+        let (a, b) = (&rows[above - 1], &rows[above]);
+        let t = (id_w / a.id_w).ln() / (b.id_w / a.id_w).ln();
+        Ok(blend(&point_of(a), &point_of(b), t))
+    }
+
     fn at_length(&self, length: usize, vds: usize, gm_id: f64, query: &str) -> Result<Point> {
         let rows = self.sweep(length, vds);
         let l = decimal(self.lengths[length]);

@@ -125,3 +125,48 @@ pub fn microns(nm: i64) -> String {
     let text = format!("{:.3}", nm as f64 / 1000.0);
     text.trim_end_matches('0').trim_end_matches('.').to_string()
 }
+
+/// Writes each (name, text) into `folder` so that either all of them are replaced or none:
+/// every file is written under a temporary name first and renamed into place once all are.
+pub fn write_files(folder: &Path, files: &[(String, String)]) -> Result<Vec<PathBuf>> {
+    fs::create_dir_all(folder).with_context(|| format!("cannot create the folder {}", folder.display()))?;
+    let staged: Vec<(PathBuf, PathBuf)> = files
+        .iter()
+        .map(|(name, _)| {
+            (
+                folder.join(format!(".{name}.{}.new", std::process::id())),
+                folder.join(name),
+            )
+        })
+        .collect();
+    for (_, path) in &staged {
+        if let Ok(found) = fs::symlink_metadata(path) {
+            ensure!(
+                found.is_file(),
+                "{} is in the way and is not a regular file, so nothing was written",
+                path.display()
+            );
+        }
+    }
+    let written = (|| -> Result<()> {
+        for ((temporary, _), (_, text)) in staged.iter().zip(files) {
+            fs::write(temporary, text).with_context(|| format!("cannot write {}", temporary.display()))?;
+        }
+        Ok(())
+    })();
+    if let Err(error) = written {
+        for (temporary, _) in &staged {
+            let _ = fs::remove_file(temporary);
+        }
+        return Err(error);
+    }
+    for (index, (temporary, path)) in staged.iter().enumerate() {
+        if let Err(error) = fs::rename(temporary, path) {
+            for (left, _) in &staged[index..] {
+                let _ = fs::remove_file(left);
+            }
+            return Err(error).with_context(|| format!("cannot move {} into place", path.display()));
+        }
+    }
+    Ok(staged.into_iter().map(|(_, path)| path).collect())
+}

@@ -3,6 +3,7 @@ use std::fmt::Write;
 use super::microns;
 use crate::circuit::Cell;
 use crate::layout::mos;
+use crate::pdk;
 
 /// The cell as a SPICE subcircuit, for LVS and for simulation before extraction.
 pub fn netlist(cell: &Cell) -> String {
@@ -32,6 +33,19 @@ pub fn netlist(cell: &Cell) -> String {
             terminals.source_area as f64 * 1e-6,
             microns(terminals.drain_perimeter),
             microns(terminals.source_perimeter),
+        )
+        .unwrap();
+    }
+    for cap in &cell.caps {
+        writeln!(
+            out,
+            "{} {} {} {} w={} l={}",
+            cap.name,
+            net(cap.top),
+            net(cap.bottom),
+            pdk::MIM,
+            microns(cap.cap.w),
+            microns(cap.cap.l)
         )
         .unwrap();
     }

@@ -46,13 +46,14 @@ it. The list is empty only when the whole specification is built and met.
 | command | what it does |
 |---|---|
 | `raisize schmitt --iref 10u --bits 3 --out build/` | writes the cells of the Schmitt trigger under `build/schmitt/` as `.spice`, `.gds` and `.lef`, for IREF of 1 uA to 100 uA and 1 to 6 bits |
+| `raisize amp --role a1 --gbw 6MHz --cl 300f --pm 60` | sizes A1 (or A3 with `--role a3`) by gm/ID from the tables and writes `build/amp/amp_a1.spice` with its predicted figures in `amp_a1.predicted` (`doc/amp.rst`) |
 | `raisize tables --lib lvt --vdd 1.2` | sweeps `nfet_01v8_lvt` and `pfet_01v8_lvt` at every corner of `signoff/schmitt.limits.toml` and writes gm/ID tables and threshold spreads under `build/tables/CORNER/`, checking one lookup a corner and device against an operating point |
 
 `raisize schmitt` replaces `OUT/schmitt/` whole with the views that it has just written, so no
 view of an earlier run is left beside them. It refuses to start, and changes nothing, when that
 folder holds anything other than `.spice`, `.gds` and `.lef` files.
 
-`make tables` runs the second command, and `make study-op` the operating-point study of
+`make amp` sizes A1 and A3, and `make study-gbw` probes A1 in its loop through M3. `make tables` runs the tables command, and `make study-op` the operating-point study of
 `doc/operating_point.rst` on top of it. `make edges` writes the cells at the edges of the
 accepted range (1 and 6 bits at 10 uA, 3 bits at 1 uA and 100 uA) under `build/edges/`, and
 `make signoff-edges` signs each off with `signoff/edges/schmitt.toml`; `make test` runs both.
