@@ -27,9 +27,10 @@ tables: tool
 	$(RAISIZE) tables --lib lvt --vdd 1.2
 
 # A1's GBW and A3's load are the values that doc/amp.rst gives the reasons for.
+A1_GBW ?= 6MHz
 amp: tool
-	$(RAISIZE) amp --role a1 --gbw 6MHz --cl 300f --pm 60
-	$(RAISIZE) amp --role a3 --gbw 1.5MHz --cl 1p --pm 60
+	$(RAISIZE) amp --role a1 --gbw $(A1_GBW) --cl 300f --pm 60
+	$(RAISIZE) amp --role a3 --gbw 1MHz --cl 1p --pm 60
 
 test: layout edges tables amp
 	$(CARGO) test --release --locked

@@ -2,7 +2,7 @@
 
 .param ibias = 0.5u
 .param cy = 300f
-.param overdrive = 100m
+.param overdrive = 200m
 
 * VBIAS FROM THE CHOSEN STACK
 * The feed's reference current stands for the branch that the pin current forces, and the
@@ -45,11 +45,14 @@ let source = i(vy_source) * 1e6
 let sink = -i(vy_sink) * 1e6
 let y_rest = v(y) * 1e3
 let vbias_mv = v(vbias) * 1e3
+* A1 has no layout yet, so its devices keep their schematic names.
+let input_cgg = @m.xdut.xinn.msky130_fd_pr__pfet_01v8_lvt[cgg] * 1e15
 echo "quiescent_ua = $&quiescent"
 echo "source_ua = $&source"
 echo "sink_ua = $&sink"
 echo "y_rest_mv = $&y_rest"
 echo "vbias_mv = $&vbias_mv"
+echo "input_cgg_ff = $&input_cgg"
 ac dec 40 1k 1g
 let loop = -v(y) / v(drive)
 let gain_db = db(loop)

@@ -2,7 +2,7 @@
 
 .param ibias = 0.5u
 .param cd = 1p
-.param overdrive = 100m
+.param overdrive = 200m
 
 * VBIAS FROM THE CHOSEN STACK
 * The feed's reference current stands for the branch that the pin current forces, and the

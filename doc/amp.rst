@@ -8,24 +8,25 @@ device tables in ``build/tables``:
 .. code-block:: sh
 
    raisize amp --role a1 --gbw 6MHz --cl 300f --pm 60
-   raisize amp --role a3 --gbw 1.5MHz --cl 1p --pm 60
+   raisize amp --role a3 --gbw 1MHz --cl 1p --pm 60
 
 Each run writes ``build/amp/amp_ROLE.spice`` and ``build/amp/amp_ROLE.predicted``, the figures of
-the hand model at every corner as ``name = value`` lines. ``make amp`` runs both. The
-amplifiers are measured on their schematics; their layout comes later.
+the hand model at every corner as ``name = value`` lines. ``make amp`` runs both (``A1_GBW``
+sets A1's GBW). The amplifiers are measured on their schematics; their layout comes later.
 
-Every figure below comes from ``signoff run signoff/schmitt.toml`` in the CI run of 2026-12-25
-(folder ``/work/ci11``, the commit that added this note), unless another run is named.
+Every bench figure below comes from ``signoff run signoff/schmitt.toml`` in the CI run of
+2026-12-25 in ``/work/ci12``, on the commit that added this note. The loop-gain figures come from
+``make study-gbw`` on the same tree, outside CI.
 
 Circuit
 -------
 
-The PMOS input pair folds into NMOS sinks and NMOS cascodes. A low-voltage PMOS cascode mirror on
-the inverting side turns the pair's current into the high-impedance node A, which drives the PMOS
-output device. The mirror's gate also drives a cascoded copy of the inverting side's branch
-current into an NMOS diode, whose mirror is the output's sink device. When the input moves so
-that the source device turns off, the sink device turns on, so the output stage is push-pull. The
-compensation capacitor is a ``cap_mim_m3_1`` from the output to the fold node of the output side.
+The PMOS input pair folds into NMOS sinks and NMOS cascodes. A PMOS mirror on the inverting side
+turns the pair's current into the high-impedance node A, which drives the PMOS output device. The
+mirror's gate also drives a copy of the inverting side's branch current into an NMOS diode,
+whose mirror is the output's sink device. When the input moves so that the source device turns
+off, the sink device turns on, so the output stage is push-pull. The compensation capacitor is a
+``cap_mim_m3_1`` from the output to the fold node of the output side.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -51,16 +52,23 @@ compensation capacitor is a ``cap_mim_m3_1`` from the output to the fold node of
      -
 
 Every mirror is made of equal unit devices, because a narrow device does not copy a wide one
-(a 1.25 um PMOS against a 10 um one copied 5 uA in place of 8 uA in the first trial). The NMOS
-unit is 1/8 um and the PMOS bias unit 1/2 um, each at 0.5 uA.
+(in a trial deck a 1.25 um PMOS copied 5 uA into a 10 um one in place of 8 uA). The NMOS unit is
+2/8 um and the PMOS bias unit 1/2 um, each at 0.5 uA. The PMOS mirror unit is 8/8 um at 0.5 uA,
+wide so that its gate stays near threshold and the mirror keeps its diode above the fold node at
+sf_cold, where the PMOS threshold is highest.
+
+Two diodes of 4/0.5 um sit on the fold nodes. They are off at rest (below 0.1 nA at sf_cold), and
+once the output side's sink is full they take the pair's excess, so that the pair can steer its
+whole tail. Without them the inverting branch stopped at twice its rest current, and with it the
+sink device.
 
 We departed from the plan in one point. The input pair's wells are tied to VDD, not to the pair's
 common source. With the wells on the source, the gate-to-well capacitance of the large pair sits
-on the common source, which then stops following the input above a few MHz. The inverting side's
-signal must then pass the mirror, whose pole is near 2 MHz. In the prototype decks the first
-stage's transconductance lost most of its phase by 5 MHz with the wells on the source, and kept
-most of it with the wells at VDD. The cost is the body effect on the pair and a lower VBIAS_MAX, 275 mV
-at sf_cold against VBIAS of 154 mV (``doc/operating_point.rst``), so the window still has 121 mV.
+on the common source, which then stops following the input above a few MHz, and the inverting
+side's signal must pass the mirror. In the trial decks the first stage's transconductance lost
+most of its phase by 5 MHz with the wells on the source, and kept most of it with the wells at
+VDD. The cost is a lower VBIAS_MAX, 275 mV at sf_cold against VBIAS of 154 mV
+(``doc/operating_point.rst``), which leaves 121 mV, and more capacitance at X.
 
 Sizes
 -----
@@ -73,50 +81,53 @@ Sizes
      - A1
      - A3
    * - input pair, each
-     - 48 x 10/1 um (480 um2)
-     - 27 x 10/1 um (270 um2)
+     - 62 x 10/1 um (620 um2)
+     - 37 x 10/1 um (370 um2)
    * - tail
      - 16 PMOS units, 8 uA
      - 8 units, 4 uA
    * - sinks, each
-     - 12 NMOS units, 6 uA
-     - 6 units, 3 uA
+     - 10 NMOS units, 5 uA
+     - 5 units, 2.5 uA
    * - cascode branches at rest
-     - 2 uA
-     - 1 uA
-   * - mirror, each side
-     - 2 x 4/8 um
-     - 1 x 4/8 um
+     - 1 uA, 10/0.5 um cascodes
+     - 0.5 uA, 5/0.5 um
+   * - mirror, each side, and its copy
+     - 2 x 8/8 um
+     - 1 x 8/8 um
    * - output source device
-     - 4 x 5/0.5 um
-     - 2 x 4/0.5 um
+     - 4 x 4/0.5 um
+     - 2 x 3/0.5 um
    * - output sink device
-     - 5 x 12/0.5 um on a 12/0.5 um diode
-     - 4 x 6/0.5 um on a 6/0.5 um diode
+     - 8 x 20/1 um on a 20/1 um diode
+     - 6 x 10/1 um on a 10/1 um diode
    * - compensation
-     - 1827 fF (30.22 um square)
-     - 3679 fF
+     - 1854 fF (30.445 um square)
+     - 5615 fF (52.985 um square)
    * - gate area
-     - 1478 um2
-     - 811 um2
+     - 2216 um2
+     - 1228 um2
    * - current at rest, by design
-     - 26.0 uA
-     - 13.0 uA
+     - 20.5 uA
+     - 10.0 uA
+   * - largest sink current, by design
+     - 40 uA
+     - 15 uA
 
 The input pair is sized from the offset. The sinks and the mirror add their current mismatch,
 divided by the pair's gm, and the pair takes what is left of the role's limit (0.75 mV for A1,
-1.0 mV for A3). With the tables' 11.58 mV um for ``pfet_01v8_lvt`` the loads alone spread A1's
-offset by 0.93 mV in the first trial and by about 0.7 mV as built, more than half the variance.
-In that case raisize sizes the pair to the limit alone (2 x (11.58 / 0.75)^2 = 477 um2, 48 fingers) and the
-prediction shows the total above the limit. The plan's 420 um2 assumed the kit's 10.89 mV um and
-no load share.
+1.0 mV for A3). The sinks' gm is read from the tables at |VDS| = 0.1 V, where they sit. Devices
+this large use the tables' coefficient of the larger measured size (10.62 mV um for
+``pfet_01v8_lvt``, 5.32 mV um for ``nfet_01v8_lvt``, from the 4/4 um pairs). Where the loads
+take more than half the variance, raisize sizes the pair to the limit alone and the prediction
+shows the total above it.
 
 The compensation capacitor is set by the lowest gm of the pair over the corners, so the
 predicted GBW is at least the asked one at every corner. The phase margin of the hand model is
 90 degrees less the output pole (gm of the source device over the load) and the mirror's pole
-with its zero at twice its frequency. The fold node is left out, because counting its pole put
-the margin about 30 degrees below the open-loop bench. raisize refuses a GBW, load or phase
-margin that the model cannot meet at some corner, and names the corner.
+with its zero at twice its frequency. The fold node is left out, because in the first design
+counting its pole put the margin about 30 degrees below the open-loop bench. raisize refuses a
+GBW, load or phase margin that the model cannot meet at some corner, and names the corner.
 
 Figures per corner
 ------------------
@@ -124,8 +135,9 @@ Figures per corner
 The benches are ``benches/amp_a1.sp``, ``benches/amp_a3.sp`` and their offset benches. The
 open-loop gain is taken with the loop closed at DC by an inductor, VBIAS from the chosen stack
 with 5 pF on it, and 300 fF at Y for A1 or 1 pF at D for A3. The output current is taken with the
-input overdriven by 100 mV: A1's output is held at VDD/2 when sourcing and at 0.1 V when sinking,
-and A3's at a copy of VBIAS.
+input overdriven by 200 mV, which steers the whole tail (at 100 mV the off side kept about
+1 uA). A1's output is held at VDD/2 when sourcing and at 0.1 V when sinking, and A3's at a copy
+of VBIAS. The offset benches run each amplifier as a follower of VBIAS.
 
 .. list-table:: A1 on its schematic
    :header-rows: 1
@@ -139,60 +151,60 @@ and A3's at a copy of VBIAS.
      - fs_cold
    * - GBW, MHz
      - at least 49
-     - 5.39
-     - 4.51
-     - 6.30
-     - 5.46
-     - 5.48
+     - 5.36
+     - 4.30
+     - 6.42
+     - 5.82
+     - 5.53
    * - predicted GBW, MHz
      -
-     - 6.98
+     - 7.03
      - 6.00
-     - 7.43
-     - 7.69
-     - 7.38
+     - 7.48
+     - 7.75
+     - 7.40
    * - phase margin, degrees
      - at least 60
-     - 77.2
-     - 78.3
-     - 76.2
-     - 85.7
-     - 76.6
+     - 72.6
+     - 72.2
+     - 72.3
+     - 76.7
+     - 73.0
    * - predicted phase margin
      -
-     - 70.0
-     - 69.9
-     - 70.1
-     - 68.8
-     - 70.6
+     - 74.0
+     - 74.1
+     - 73.9
+     - 72.3
+     - 74.4
    * - source current, uA
      - at least 25
-     - 612
-     - 381
-     - 1050
-     - 229
-     - 565
+     - 526
+     - 318
+     - 888
+     - 201
+     - 446
    * - sink current, uA
      - at least 25
-     - 14.1
-     - 14.5
-     - 13.0
-     - 10.6
-     - 12.9
+     - 31.4
+     - 31.7
+     - 29.9
+     - 27.7
+     - 28.7
    * - current at rest, uA
      - at most 26
-     - 22.1
-     - 23.1
-     - 21.1
-     - 21.2
-     - 20.9
+     - 18.1
+     - 19.3
+     - 16.9
+     - 19.8
+     - 17.1
    * - offset without mismatch, mV
      - within 0.5
-     - 0.53
-     - 1.18
-     - 0.48
-     - 5.12
-     - 0.60
+     - 0.149
+     - 0.226
+     - 0.145
+     - 0.284
+     - 0.175
 
 .. list-table:: A3 on its schematic
    :header-rows: 1
@@ -205,43 +217,79 @@ and A3's at a copy of VBIAS.
      - sf_cold
      - fs_cold
    * - GBW, MHz
-     - at least 1.5
-     - 2.24
-     - 1.90
-     - 2.52
-     - 1.56
-     - 2.14
+     - at least 1
+     - 2.45
+     - 1.98
+     - 2.78
+     - 2.17
+     - 2.30
+   * - predicted GBW, MHz
+     -
+     - 1.18
+     - 1.00
+     - 1.25
+     - 1.30
+     - 1.24
    * - phase margin, degrees
      - at least 60
-     - 97.5
-     - 99.9
-     - 94.9
-     - 106.2
-     - 96.1
+     - 90.7
+     - 92.3
+     - 89.8
+     - 106.4
+     - 93.6
+   * - predicted phase margin
+     -
+     - 60.8
+     - 61.2
+     - 62.1
+     - 63.9
+     - 61.5
    * - source current, uA
      - at least 10
-     - 277
-     - 175
-     - 472
-     - 103
-     - 258
+     - 225
+     - 140
+     - 375
+     - 84.9
+     - 194
    * - sink current, uA
      - at least 10
-     - 6.05
-     - 6.26
-     - 5.65
-     - 4.49
-     - 5.33
+     - 12.4
+     - 12.7
+     - 11.9
+     - 10.8
+     - 11.1
    * - current at rest, uA
      - at most 13
-     - 11.3
-     - 11.7
-     - 10.8
-     - 10.7
-     - 10.7
+     - 9.00
+     - 9.58
+     - 8.52
+     - 9.60
+     - 8.58
+   * - offset without mismatch, mV
+     - within 0.5
+     - 0.148
+     - 0.236
+     - 0.149
+     - 0.269
+     - 0.181
 
-Under 40 fixed seeds at tt the offset's sigma is 0.856 mV for A1 (row: 0.75 mV) and 1.478 mV for
-A3 (row: 1.0 mV). The hand model predicts 1.045 mV and 1.427 mV, 22% above and 3% below.
+Under 40 fixed seeds at tt the offset's sigma is 0.642 mV for A1 (row: 0.75 mV) and 0.959 mV for
+A3 (row: 1.0 mV). The hand model predicts 0.746 mV and 0.992 mV, 16% and 3% above. The systematic
+offsets of A1 and A3 agree within 0.015 mV at every corner, so X against D stays far inside the
+trip budget's 1 mV.
+
+Each kind of predicted figure is compared once with a second simulation. The GBW is 0.72 to 0.86
+of the prediction for A1, but 1.7 to 2.2 times the prediction for A3, so for A3 the hand model is
+off by about a factor of 2. The likely cause is the sink's path: the copy of the inverting branch
+reaches the output through the sink device with a gain of six over the pair's half, a
+feed-forward that the integrator model leaves out. A model that adds it, tried by hand, gave 3.4
+to 5.2 MHz for A3 and did not fit A1 either, so it was not taken. The phase margin is within
+4.4 degrees for A1 and 28 to 43 degrees above the prediction for A3, so the hand model is far too
+cautious for A3 and makes its capacitor 5.6 pF. A1's input device has 977 fF to 1085 fF
+of Cgg in the bench's operating point (``a1.input_cgg_ff``) against 1214 fF to 1364 fF predicted,
+because the tables hold the bulk at the source. The current at rest is 12% to 18% below the design
+sum for A1, because the sinks run just below saturation, and the gate area is checked against the
+netlist in ``tests/amp.rs``.
 
 Each row is held on the schematic by its ``ROW/schematic`` item. The rows themselves stay on the
 pending list until the amplifiers are laid out.
@@ -255,7 +303,7 @@ gate from the operating-point study's ideal servo), 650 fF at X besides A1's own
 deck probes a loop of known gain (1 mS into 100 kOhm and 1 pF) and compares it with its hand
 value at 10 MHz; the two agree to 0.0%. The hand model for the crossover is an integrator at the
 predicted GBW with the feedback pole of R3 and C_X, where C_X is the 650 fF and A1's predicted
-input capacitance. The study ran outside CI, on the tree of this note:
+input capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -269,60 +317,99 @@ input capacitance. The study ran outside CI, on the tree of this note:
      - probe, Cc halved
      - loop phase margin, design
    * - tt
-     - 4.98
-     - 19.4
-     - 6.60
-     - 5.34 (0.81)
-     - 3.41 (0.52)
-     - 8.65 (1.31)
-     - 61.5
+     - 4.97
+     - 16.6
+     - 6.54
+     - 5.38 (0.82)
+     - 3.66 (0.56)
+     - 8.56 (1.31)
+     - 53.8
    * - ss_hot
-     - 6.02
-     - 15.4
-     - 5.64
-     - 4.45 (0.79)
-     - 2.86 (0.51)
-     - 7.15 (1.27)
-     - 61.6
+     - 5.98
+     - 13.2
+     - 5.53
+     - 4.29 (0.77)
+     - 2.98 (0.54)
+     - 6.60 (1.19)
+     - 54.2
    * - fs_cold
-     - 4.61
-     - 21.4
-     - 7.01
-     - 5.43 (0.77)
-     - 3.42 (0.49)
-     - 8.87 (1.27)
-     - 61.9
+     - 4.59
+     - 18.4
+     - 6.92
+     - 5.55 (0.80)
+     - 3.68 (0.53)
+     - 8.97 (1.30)
+     - 55.1
 
 The ratio to the prediction is in parentheses. The design lands within 30% at all three corners
-and the doubled capacitor outside, but the halved capacitor lands inside at ss_hot and fs_cold,
-because the crossover rises by only 1.6 times when the capacitor is halved: the feedback pole and
-the mirror's pole take part. ``make study-gbw`` therefore fails, and this stays open on the
-pending list (``unbuilt:study:gbw``). An earlier form of the hand model that delayed half of the
-gm by the mirror's pole put the probe at 1.17 to 1.21 times the prediction, and the doubled
-capacitor then landed inside instead.
+and the doubled capacitor outside, but the halved capacitor lands inside at ss_hot (1.19) and
+fs_cold (1.30, below 1.3 by 0.005), because the prediction sits about 20% high and the crossover
+rises by only 1.6 times when the capacitor is halved. ``make study-gbw`` therefore fails, and the
+study stays open on the pending list (``unbuilt:study:gbw``). A first form of the hand model that
+delayed half of the gm by the mirror's pole put the probe at 1.17 to 1.21 times the prediction,
+and the doubled capacitor then landed inside instead.
+
+Attempts
+--------
+
+The benches of three designs on their schematics, each run on all five corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Figure (A1)
+     - 1: cascode mirror
+     - 2: wide simple mirror
+     - 3: with fold clamps (this note)
+   * - GBW, MHz
+     - 4.5 to 6.3
+     - 3.8 to 5.7
+     - 4.3 to 6.4
+   * - sink current, uA
+     - 10.6 to 14.5
+     - 14.1 to 17.2
+     - 27.7 to 31.7
+   * - offset sigma, mV
+     - 0.856
+     - 0.793
+     - 0.642
+   * - offset without mismatch, mV
+     - 0.48 to 5.1
+     - 0.23 to 0.40
+     - 0.14 to 0.28
+   * - current at rest, uA
+     - 20.9 to 23.1
+     - 21.1 to 23.4
+     - 16.9 to 19.8
+
+The first design had a low-voltage PMOS cascode mirror whose fixed cascode gate left saturation
+near 2.5 times the branch's rest current, and whose output side ran short of headroom at sf_cold.
+The second took the cascodes out and widened the mirror. The third added the fold clamps, cut the
+branch current to 1 uA and raised the sink's gain to 8, so that the sink's largest current is
+five times the branch's. A trial between the second and the third took part of the copy away
+before the sink's diode; its rest current became a difference of two currents, and a mismatch
+sample cut the sink off (an offset of 5.6 mV).
 
 Figures of the plan that are missed
 -----------------------------------
 
-- **GBW.** The loop opening budget wants A1 near 1 / (2 pi R3 C_X), 49 MHz. The folded A1 reaches
-  4.5 to 6.3 MHz at 60 degrees. Two poles hold it there. The mirror's gate carries the large,
-  long mirror devices that the offset needs (pole near 2 MHz), and the fold node carries the
-  drain of the 480 um2 pair through a cascode of 2 uA (hand estimate 19 to 29 MHz). With A1 at
-  5 MHz its delay is about 1 / (2 pi GBW) = 30 ns, far above the budget's 3.8 ns, so
-  ``opening_error`` cannot be met with this A1.
-- **C_X.** A1's input device has 943 fF to 1069 fF of Cgg, against the 500 fF of the budget,
-  because the offset sizes it to 480 um2 and its well is at VDD.
-- **Offset.** 0.856 mV against 0.75 mV for A1, and 1.478 mV against 1.0 mV for A3. The sinks and
-  the mirror carry at least half the pair's current, and their share falls only with their
-  length. At L = 8 um, the longest tabulated, they add about 0.5 mV to A1.
-- **Systematic offset.** 0.48 mV to 5.1 mV, largest at sf_cold. There node A sat near 0.37 V in
-  the prototype, and the output side's cascodes run short of headroom. A1 and A3 share the circuit and their
-  systematic offsets agree within 0.5 mV at every corner, so X against D stays within the trip
-  budget's 1 mV, but A1's own offset moves the trip points by up to 1 LSB at sf_cold.
-- **Sink current.** 10.6 to 14.5 uA for A1 against 25 uA, and 4.5 to 6.3 uA for A3 against IREF.
-  The design allows five times the 6 uA of a sink, but the low-voltage cascode mirror with its
-  fixed cascode gate leaves saturation near 2.5 times its rest current, and so does the copy.
+- **GBW.** The loop opening budget wants A1 near 1 / (2 pi R3 C_X), 49 MHz with 5 kOhm and
+  650 fF. The folded A1 reaches 4.3 to 6.4 MHz at 72 degrees, and in its loop 4.3 to 5.6 MHz at
+  54 to 55 degrees. Three things hold it there. The mirror's gate carries the large mirror devices
+  that the offset needs (pole near 1 MHz). A1's own input device puts 977 fF to 1085 fF on X, so
+  that the loop's feedback pole is at 13 to 18 MHz, not 49 MHz. And the fold node carries the
+  drain of the 620 um2 pair through a cascode of 1 uA. With A1 near 5 MHz its delay is about
+  1 / (2 pi GBW) = 30 ns, far above the budget's 3.8 ns, so ``opening_error`` cannot be met with
+  this A1. In trial runs of the third design A1 asked for 20 MHz measured 12 to 17 MHz at 64
+  degrees alone, but only 19 to 26 degrees in its loop, because the feedback pole is near.
+- **C_X.** A1's input device has about 1 pF of Cgg, against the 500 fF of the budget, because the
+  offset sizes it to 620 um2 and its well is at VDD.
+- **A3's capacitor.** 5.6 pF, about 2800 um2 of MIM, against the plan's 600 um2 for all of A3,
+  because the hand model's margin for A3 is 28 to 43 degrees below its bench and its GBW half
+  the bench's.
 
-These are the first attempt at A1 and A3. The rows stay printed as unmet with these figures, and
-the levers we see are a mirror outside the signal path, a larger branch current against the
-current budget, and cascode gates that follow the branch current.
+These are three attempts at A1. The GBW row stays printed as unmet with its best figure, and the
+levers we see are a mirror outside the signal path, a smaller input pair with its well on the
+source (which needs the mirror pole well above the GBW), and more branch current against the
+current budget.

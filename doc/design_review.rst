@@ -46,9 +46,10 @@ means that the part the finding concerns does not exist; that part has its row o
        together on the schematic. A2 is a cascade of low-gain wideband stages.
      - ``make study-gbw`` (outside CI) probes A1 in its loop through M3 and C_X at tt, ss_hot
        and fs_cold, and the rows ``a1_gbw`` and ``a1_phase_margin`` hold A1 on its schematic in
-       ``signoff run signoff/schmitt.toml`` (``doc/amp.rst``). The folded A1 reaches only 4.5 MHz
-       to 6.3 MHz, so the loop is slow rather than underdamped (61.5 to 61.9 degrees in the
-       loop), and ``a1_gbw`` is open. A2 is not built yet (``unbuilt:cell:a2``,
+       ``signoff run signoff/schmitt.toml`` (``doc/amp.rst``). The folded A1 reaches only 4.3 MHz
+       to 6.4 MHz, so the loop is slow rather than underdamped (54 to 55 degrees in the loop),
+       and ``a1_gbw`` is open. A1's own input puts about 1 pF on X, so the loop's feedback pole
+       is at 13 MHz to 18 MHz rather than 49 MHz. A2 is not built yet (``unbuilt:cell:a2``,
        ``schmitt:spec:opening_error``).
    * - R5, M3 leaves the triode region below IREF
      - high
@@ -205,7 +206,7 @@ cell. R21 to R25 are not in a table yet; the parts that they concern are on the 
        (figures ``tradeoff.*``) shows that with this R3 the opening row is still at risk, from
        the divider's capacitance at X. The servo and M3 cells are not built yet
        (``unbuilt:cell:m3``). ``make study-gbw`` measures R3 at zero VDS through the study's
-       ideal servo at tt, ss_hot and fs_cold (4.98, 6.02 and 4.61 kOhm) with A1 in place, and
+       ideal servo at tt, ss_hot and fs_cold (4.97, 5.98 and 4.59 kOhm) with A1 in place, and
        the offset rows of A1 and A3 hold their part of the budget (``doc/amp.rst``).
    * - R14, 8 kOhm cannot carry IREF at the cold corners
      - high
@@ -235,8 +236,9 @@ unless another run is named.
      - ``divider.error_sum_up_lsb`` and ``divider.error_sum_down_lsb`` in
        ``signoff run signoff/schmitt.toml``, listed in ``doc/mocd.rst``. No row holds them yet.
        X against D is Vos1 less Vos3: the rows ``a1_offset`` and ``a3_offset`` (sigma of 40
-       seeds at tt, 0.856 mV and 1.478 mV) and the systematic offsets printed by the offset
-       benches, which agree between A1 and A3 within 0.5 mV at every corner (``doc/amp.rst``).
+       seeds at tt, 0.642 mV and 0.959 mV) and ``a1_systematic_offset`` and
+       ``a3_systematic_offset`` (0.14 mV to 0.28 mV each, agreeing within 0.015 mV at every
+       corner), all met on the schematics (``doc/amp.rst``).
    * - R16, enabling a ladder by its gates kicks X
      - high
      - Every ladder gate is at VDD, and the enable acts on the bit switches and the terminating

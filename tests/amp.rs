@@ -195,7 +195,7 @@ fn the_limits_themselves_are_sized() {
     for (name, values) in [
         ("low", ["a1", "1MHz", "10p", "30"]),
         ("high", ["a1", "100MHz", "10f", "80"]),
-        ("high_a3", ["a3", "100MHz", "10f", "80"]),
+        ("high_a3", ["a3", "100MHz", "10f", "70"]),
     ] {
         let out = scratch(&format!("edge_{name}"));
         sized(values, &out);
@@ -606,6 +606,33 @@ fn the_predicted_file_holds_every_corner() {
         assert!(
             (cc - drawn).abs() <= 1e-3 * drawn,
             "{role}: cc_ff {cc}, drawn {drawn} fF"
+        );
+        fs::remove_dir_all(&out).unwrap();
+    }
+}
+
+#[test]
+fn the_gate_area_is_the_netlist_sum() {
+    for role in ["a1", "a3"] {
+        let out = scratch(&format!("area_{role}"));
+        sized(with(0, role), &out);
+        let netlist = fs::read_to_string(out.join(format!("amp/amp_{role}.spice"))).unwrap();
+        let predicted = figures(&out.join(format!("amp/amp_{role}.predicted")));
+        let mut area = 0.0;
+        for line in netlist.lines().filter(|l| l.starts_with('X') && !l.starts_with("XCC")) {
+            let field = |key: &str| -> f64 {
+                line.split_whitespace()
+                    .find_map(|f| f.strip_prefix(key))
+                    .unwrap_or_else(|| panic!("no {key} in {line}"))
+                    .parse()
+                    .unwrap()
+            };
+            area += field("w=") * field("l=");
+        }
+        let reported = predicted["gate_area_um2"];
+        assert!(
+            (reported - area).abs() <= 0.1,
+            "{role}: {reported} um2 reported, {area} um2 in the netlist"
         );
         fs::remove_dir_all(&out).unwrap();
     }

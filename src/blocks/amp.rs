@@ -1,11 +1,11 @@
 //! A1 and A3: a folded-cascode PMOS input stage with a class-AB output, sized by gm/ID from the
 //! device tables.
 //!
-//! The PMOS pair folds into NMOS sinks and cascodes. A low-voltage PMOS cascode mirror on the
-//! inverting side turns the pair's current into the output node A, which drives the PMOS output
-//! device. The mirror's gate also drives a copy of the inverting side's branch current into an
-//! NMOS mirror whose output device sinks, so the sink grows when the source shrinks (push-pull).
-//! The compensation capacitor runs from the output to the fold node of the output side.
+//! The PMOS pair folds into NMOS sinks and cascodes. A PMOS mirror on the inverting side turns
+//! the pair's current into the output node A, which drives the PMOS output device. The mirror's
+//! gate also drives a copy of the inverting side's branch current into an NMOS mirror whose
+//! output device sinks, so the sink grows when the source shrinks (push-pull). The compensation
+//! capacitor runs from the output to the fold node of the output side.
 
 use std::f64::consts::PI;
 use std::fmt::Write as _;
@@ -15,7 +15,7 @@ use anyhow::{bail, ensure, Context, Result};
 use crate::circuit::{Cell, Direction, MimCap, Mos, MosKind, NetId, Signal};
 use crate::layout::mos;
 use crate::pdk::{Nm, GRID};
-use crate::sizing::tables::{CornerTables, Device};
+use crate::sizing::tables::{CornerTables, Device, VDS_LOW};
 use crate::units::{format_quantity, format_significant};
 
 // LIMITS OF THE COMMAND
@@ -33,13 +33,15 @@ const CC_SIDE_MAX: Nm = 100_000;
 // UNIT DEVICES
 // Mirrors are built from equal units, because a narrow device does not copy a wide one.
 pub const UNIT_CURRENT: f64 = 0.5e-6;
-const NMOS_UNIT: (Nm, Nm) = (1000, 8000); // W and L of the NMOS bias unit at UNIT_CURRENT
+const NMOS_UNIT: (Nm, Nm) = (2000, 8000); // W and L of the NMOS bias unit at UNIT_CURRENT
 const PMOS_UNIT: (Nm, Nm) = (1000, 2000);
-const TOP_UNIT: (Nm, Nm) = (4000, 8000); // PMOS mirror unit, at 2 UNIT_CURRENT
+const TOP_UNIT: (Nm, Nm) = (8000, 8000); // PMOS mirror unit, wide so that it stays near threshold
 const BIAS_DIODE: (Nm, Nm) = (420, 4000); // cascode gate diodes, at UNIT_CURRENT
 const CASCODE_L: Nm = 500;
+const CLAMP: (Nm, Nm) = (4000, 500);
 const OUTPUT_L: Nm = 500;
-const SINK_DIODE_W_PER_UA: Nm = 6000; // NMOS output mirror, per uA of branch current
+const SINK_L: Nm = 1000; // long enough that the sink copies its diode with 0.1 V on its drain
+const SINK_DIODE_W_PER_UA: Nm = 20_000; // NMOS output mirror, per uA of branch current
 const SOURCE_W_PER_UA: Nm = 2000; // PMOS output device, per uA of quiescent current
 const OUTPUT_FINGER: Nm = 5000;
 const INPUT_L: Nm = 1000;
@@ -81,16 +83,16 @@ impl Role {
         match self {
             Role::A1 => Design {
                 tail_units: 16,
-                branch_units: 4,
-                sink_gain: 5,
+                branch_units: 2,
+                sink_gain: 8,
                 cascode_w: 10_000,
                 offset_limit: 0.75e-3,
                 drive: 25e-6,
             },
             Role::A3 => Design {
                 tail_units: 8,
-                branch_units: 2,
-                sink_gain: 4,
+                branch_units: 1,
+                sink_gain: 6,
                 cascode_w: 5000,
                 offset_limit: 1.0e-3,
                 drive: 10e-6,
@@ -120,12 +122,13 @@ impl Design {
     }
 
     fn quiescent(&self) -> f64 {
-        let bias = 1 + 3; // the ibias diode and three feeds of one unit
-        let stage = self.tail_units + 2 * self.branch_units + self.branch_units;
+        let bias = 1 + 2; // the ibias diode and two feeds of one unit
+        let stage = self.tail_units + 3 * self.branch_units; // the tail, two branches and the copy
         (bias + stage) as f64 * UNIT_CURRENT + self.sink_gain as f64 * self.branch()
     }
 
-    /// Largest sink current: every sink's current through the inverting branch, mirrored.
+    /// Largest sink current: the fold clamps let the pair steer its whole tail, so the
+    /// inverting branch reaches the whole current of its sink.
     fn sink_limit(&self) -> f64 {
         self.sink_gain as f64 * self.sink_units() as f64 * UNIT_CURRENT
     }
@@ -233,7 +236,7 @@ impl Amp {
         // The loads' share depends on gm_in, which depends on the width, so the width is found
         // by fixed-point steps from a first guess. Where the loads take more than half the
         // variance, the pair is sized to the limit alone and the prediction shows the total above it.
-        let a_p = typical.mismatch.a_vt(Device::Pfet)?;
+        let a_p = typical.mismatch.a_vt_large(Device::Pfet)?;
         let mut fingers = 50u32;
         for _ in 0..20 {
             let loads = load_spread(&design, typical, fingers)?;
@@ -330,13 +333,13 @@ impl Amp {
         let fold_pole = gm_cascode / (2.0 * PI * fold_cap);
 
         let mirror_pole = mirror_pole(d, tables)?;
-        // The mirror's pole is left out of the GBW: with it the hand model fell 15% below the
-        // open-loop bench, and 18% below the loop-gain probe.
+        // The mirror's pole is left out of the GBW: in the first design, with it, the hand model
+        // fell 15% below the open-loop bench and 18% below the loop-gain probe.
         let gbw = gm_in / (2.0 * PI * self.cc.capacitance());
 
         // Half the signal passes the mirror, so its pole comes with a zero at twice the frequency.
-        // The fold node is left out of the margin: the compensation current enters there, and
-        // counting its pole put the margin 30 degrees below the open-loop bench.
+        // The fold node is left out of the margin: the compensation current enters there, and in
+        // the first design counting its pole put the margin 30 degrees below the open-loop bench.
         let lag = |pole: f64| (gbw / pole).atan().to_degrees();
         let phase_margin = 90.0 - lag(output_pole) - lag(mirror_pole) + lag(2.0 * mirror_pole);
 
@@ -378,10 +381,8 @@ impl Amp {
         let ibias = cell.port("ibias", Direction::Input, Signal::Analog);
         let vdd = cell.port("vdd", Direction::InOut, Signal::Supply);
         let vss = cell.port("vss", Direction::Ground, Signal::Supply);
-        let [vbp, vcn, vcp, tail, fold_a, fold_b, gate, a, top_a, top_b, copy_top, copy] = [
-            "vbp", "vcn", "vcp", "tail", "fold_a", "fold_b", "mirror", "a", "top_a", "top_b", "copy_top", "copy",
-        ]
-        .map(|n| cell.net(n));
+        let [vbp, vcn, tail, fold_a, fold_b, gate, a, copy] =
+            ["vbp", "vcn", "tail", "fold_a", "fold_b", "mirror", "a", "copy"].map(|n| cell.net(n));
 
         let nmos_unit = mos_of(MosKind::Nfet, NMOS_UNIT.0, NMOS_UNIT.1, 1);
         let pmos_unit = mos_of(MosKind::Pfet, PMOS_UNIT.0, PMOS_UNIT.1, 1);
@@ -405,15 +406,6 @@ impl Amp {
             vss,
             vss,
         );
-        units(&mut cell, "XFEEDC", nmos_unit, 1, [vcp, ibias, vss, vss]);
-        cell.add_mos(
-            "XVCP",
-            mos_of(MosKind::Pfet, BIAS_DIODE.0, BIAS_DIODE.1, 1),
-            vcp,
-            vcp,
-            vdd,
-            vdd,
-        );
 
         // INPUT STAGE
         // The pair's wells sit at VDD: with them on the common source, the gate-to-well
@@ -436,15 +428,17 @@ impl Amp {
             d.sink_units(),
             [fold_b, ibias, vss, vss],
         );
+        // Diodes on the fold nodes stay off at rest and take the pair's excess once the output
+        // side's sink is full, so that the pair can steer its whole tail.
+        let clamp = mos_of(MosKind::Nfet, CLAMP.0, CLAMP.1, 1);
+        cell.add_mos("XCLAMPA", clamp, fold_a, fold_a, vss, vss);
+        cell.add_mos("XCLAMPB", clamp, fold_b, fold_b, vss, vss);
         let ncascode = mos_of(MosKind::Nfet, d.cascode_w, CASCODE_L, 1);
-        let pcascode = mos_of(MosKind::Pfet, d.cascode_w, CASCODE_L, 1);
         cell.add_mos("XCASNA", ncascode, gate, vcn, fold_a, vss);
         cell.add_mos("XCASNB", ncascode, a, vcn, fold_b, vss);
-        let top_units = d.branch_units / 2;
-        units(&mut cell, "XTOPA", top_unit, top_units, [top_a, gate, vdd, vdd]);
-        units(&mut cell, "XTOPB", top_unit, top_units, [top_b, gate, vdd, vdd]);
-        cell.add_mos("XCASPA", pcascode, gate, vcp, top_a, vdd);
-        cell.add_mos("XCASPB", pcascode, a, vcp, top_b, vdd);
+        let top_units = d.branch_units;
+        units(&mut cell, "XTOPA", top_unit, top_units, [gate, gate, vdd, vdd]);
+        units(&mut cell, "XTOPB", top_unit, top_units, [a, gate, vdd, vdd]);
 
         // OUTPUT STAGE
         let source_w = source_width(d);
@@ -456,11 +450,9 @@ impl Amp {
             source_fingers,
         );
         cell.add_mos("XSOURCE", source, out, a, vdd, vdd);
-        // the copy's cascode holds its drain where the mirror's drains are
-        units(&mut cell, "XCOPY", top_unit, top_units, [copy_top, gate, vdd, vdd]);
-        cell.add_mos("XCASPC", pcascode, copy, vcp, copy_top, vdd);
+        units(&mut cell, "XCOPY", top_unit, top_units, [copy, gate, vdd, vdd]);
         let diode_w = SINK_DIODE_W_PER_UA as f64 * d.branch() * 1e6;
-        let diode = mos_of(MosKind::Nfet, snap(diode_w), OUTPUT_L, 1);
+        let diode = mos_of(MosKind::Nfet, snap(diode_w), SINK_L, 1);
         cell.add_mos("XSINKD", diode, copy, copy, vss, vss);
         for k in 0..d.sink_gain {
             cell.add_mos(&format!("XSINK{k}"), diode, out, copy, vss, vss);
@@ -514,7 +506,7 @@ impl Amp {
 /// Pole of the mirror's gate, which carries the two mirror devices and the copy that drives the
 /// sink.
 fn mirror_pole(d: &Design, tables: &CornerTables) -> Result<f64> {
-    let top_w = (d.branch_units / 2) as f64 * um(TOP_UNIT.0);
+    let top_w = d.branch_units as f64 * um(TOP_UNIT.0);
     let (gm_top, cgg_top) = operating(tables, Device::Pfet, top_w, um(TOP_UNIT.1), d.branch())?;
     Ok(gm_top / (2.0 * PI * 3.0 * cgg_top))
 }
@@ -540,18 +532,22 @@ fn load_spread(d: &Design, tables: &CornerTables, input_fingers: u32) -> Result<
 
     let sink_w = d.sink_units() as f64 * um(NMOS_UNIT.0);
     let sink_current = d.sink_units() as f64 * UNIT_CURRENT;
-    let (gm_sink, _) = operating(tables, Device::Nfet, sink_w, um(NMOS_UNIT.1), sink_current)?;
-    let sink = gm_sink / gm_in * pair_spread(tables.mismatch.a_vt(Device::Nfet)?, sink_w * um(NMOS_UNIT.1));
+    // The sinks sit near 0.1 V on their drains, below saturation at this length.
+    let sink_point = tables
+        .table(Device::Nfet)
+        .at_density(um(NMOS_UNIT.1), sink_current / sink_w, VDS_LOW)?;
+    let gm_sink = sink_point.gm_id * sink_current;
+    let sink = gm_sink / gm_in * pair_spread(tables.mismatch.a_vt_large(Device::Nfet)?, sink_w * um(NMOS_UNIT.1));
 
-    let top_w = (d.branch_units / 2) as f64 * um(TOP_UNIT.0);
+    let top_w = d.branch_units as f64 * um(TOP_UNIT.0);
     let (gm_top, _) = operating(tables, Device::Pfet, top_w, um(TOP_UNIT.1), d.branch())?;
-    let top = gm_top / gm_in * pair_spread(tables.mismatch.a_vt(Device::Pfet)?, top_w * um(TOP_UNIT.1));
+    let top = gm_top / gm_in * pair_spread(tables.mismatch.a_vt_large(Device::Pfet)?, top_w * um(TOP_UNIT.1));
     Ok((sink.powi(2) + top.powi(2)).sqrt())
 }
 
 fn offset_spread(d: &Design, tables: &CornerTables, input_fingers: u32) -> Result<f64> {
     let area = input_fingers as f64 * um(INPUT_FINGER) * um(INPUT_L);
-    let input = pair_spread(tables.mismatch.a_vt(Device::Pfet)?, area);
+    let input = pair_spread(tables.mismatch.a_vt_large(Device::Pfet)?, area);
     let loads = load_spread(d, tables, input_fingers)?;
     Ok((input.powi(2) + loads.powi(2)).sqrt())
 }

@@ -637,6 +637,17 @@ impl Mismatch {
             .ok_or_else(|| anyhow!("no mismatch of {} at the corner {}", device.name(), self.corner.name))
     }
 
+    /// The mismatch coefficient of `device` in mV um at the largest size measured, for devices
+    /// at least that large.
+    pub fn a_vt_large(&self, device: Device) -> Result<f64> {
+        self.rows
+            .iter()
+            .filter(|row| row.device == device)
+            .max_by(|a, b| (a.w * a.l).total_cmp(&(b.w * b.l)))
+            .map(|row| row.a_vt)
+            .ok_or_else(|| anyhow!("no mismatch of {} at the corner {}", device.name(), self.corner.name))
+    }
+
     /// The coefficients as deck parameters, a_vt_nfet and a_vt_pfet in mV um, for study decks.
     pub fn parameters(&self) -> Result<String> {
         let mut text = format!(

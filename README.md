@@ -53,7 +53,7 @@ it. The list is empty only when the whole specification is built and met.
 view of an earlier run is left beside them. It refuses to start, and changes nothing, when that
 folder holds anything other than `.spice`, `.gds` and `.lef` files.
 
-`make amp` sizes A1 and A3, and `make study-gbw` probes A1 in its loop through M3. `make tables` runs the tables command, and `make study-op` the operating-point study of
+`make amp` sizes A1 and A3 (`A1_GBW=...` sets A1's GBW), and `make study-gbw` probes A1 in its loop through M3. `make tables` runs the tables command, and `make study-op` the operating-point study of
 `doc/operating_point.rst` on top of it. `make edges` writes the cells at the edges of the
 accepted range (1 and 6 bits at 10 uA, 3 bits at 1 uA and 100 uA) under `build/edges/`, and
 `make signoff-edges` signs each off with `signoff/edges/schmitt.toml`; `make test` runs both.
