@@ -15,7 +15,7 @@ the hand model at every corner as ``name = value`` lines. ``make amp`` runs both
 sets A1's GBW). The amplifiers are measured on their schematics; their layout comes later.
 
 Every bench figure below comes from ``signoff run signoff/schmitt.toml`` in the CI run of
-2026-12-25 in ``/work/ci12``, on the commit that added this note. The loop-gain figures come from
+2026-12-25 in ``/work/ci13``, on the commit that added this note. The loop-gain figures come from
 ``make study-gbw`` on the same tree, outside CI.
 
 Circuit
@@ -280,10 +280,16 @@ trip budget's 1 mV.
 
 Each kind of predicted figure is compared once with a second simulation. The GBW is 0.72 to 0.86
 of the prediction for A1, but 1.7 to 2.2 times the prediction for A3, so for A3 the hand model is
-off by about a factor of 2. The likely cause is the sink's path: the copy of the inverting branch
-reaches the output through the sink device with a gain of six over the pair's half, a
-feed-forward that the integrator model leaves out. A model that adds it, tried by hand, gave 3.4
-to 5.2 MHz for A3 and did not fit A1 either, so it was not taken. The phase margin is within
+off by about a factor of 2. The cause is the compensation through the cascode. Its current
+reaches node A only through the cascode of the output side, whose gm at tt is 20.6 uS in A1 and
+10.2 uS in A3, a quarter of the pair's 81.8 uS and 41.6 uS. Above gm_c / (2 pi Cc), 1.8 MHz in
+A1 and 0.3 MHz in A3, the capacitor no longer integrates, and the gain flattens near
+gm_in / gm_c until the output pole takes over. In A1 the crossover lies near that frequency, in
+A3 far above it. Tying the copy's gate to a DC copy of the mirror's gate, which removes the
+sink's feed-forward, raised the GBW at tt from 5.36 to 6.10 MHz in A1 and from 2.45 to 3.28 MHz
+in A3, so the feed-forward is not the cause. For the integrator model to hold, the cascodes need a
+gm well above the pair's, which means branch currents several times larger and, with them, a
+smaller ratio of the sink's largest current to its rest current. The phase margin is within
 4.4 degrees for A1 and 28 to 43 degrees above the prediction for A3, so the hand model is far too
 cautious for A3 and makes its capacitor 5.6 pF. A1's input device has 977 fF to 1085 fF
 of Cgg in the bench's operating point (``a1.input_cgg_ff``) against 1214 fF to 1364 fF predicted,
@@ -389,7 +395,10 @@ The second took the cascodes out and widened the mirror. The third added the fol
 branch current to 1 uA and raised the sink's gain to 8, so that the sink's largest current is
 five times the branch's. A trial between the second and the third took part of the copy away
 before the sink's diode; its rest current became a difference of two currents, and a mismatch
-sample cut the sink off (an offset of 5.6 mV).
+sample cut the sink off (an offset of 5.6 mV). On the third design, a Miller capacitor from the
+output to node A in place of the capacitor to the fold node gave A1 -2.6 to 17.6 degrees, and
+with an ideal 30 kOhm in series 55 to 72 degrees at 3.8 to 6.1 MHz, so the capacitor to the fold
+node was kept.
 
 Figures of the plan that are missed
 -----------------------------------
@@ -401,7 +410,7 @@ Figures of the plan that are missed
   that the loop's feedback pole is at 13 to 18 MHz, not 49 MHz. And the fold node carries the
   drain of the 620 um2 pair through a cascode of 1 uA. With A1 near 5 MHz its delay is about
   1 / (2 pi GBW) = 30 ns, far above the budget's 3.8 ns, so ``opening_error`` cannot be met with
-  this A1. In trial runs of the third design A1 asked for 20 MHz measured 12 to 17 MHz at 64
+  this A1. In trial runs of the first design A1 asked for 20 MHz measured 12 to 17 MHz at 64
   degrees alone, but only 19 to 26 degrees in its loop, because the feedback pole is near.
 - **C_X.** A1's input device has about 1 pF of Cgg, against the 500 fF of the budget, because the
   offset sizes it to 620 um2 and its well is at VDD.

@@ -637,3 +637,98 @@ fn the_gate_area_is_the_netlist_sum() {
         fs::remove_dir_all(&out).unwrap();
     }
 }
+
+// DENSITY LOOKUP
+fn typical_pfet() -> raisize::sizing::tables::Table {
+    let corners = raisize::limits::read_corners(&default_limits()).unwrap();
+    let typical = corners.iter().find(|c| c.name == "tt").unwrap();
+    let path = raisize::sizing::tables::table_path(&real_tables(), "tt", raisize::sizing::tables::Device::Pfet);
+    raisize::sizing::tables::load(&path, typical, raisize::sizing::tables::Device::Pfet).unwrap()
+}
+
+#[test]
+fn a_tabulated_density_gives_its_own_row() {
+    let table = typical_pfet();
+    let vds = table.corner.vdd / 2.0;
+    let row = table.sweep(2, 1)[50]; // L = 1 um, |VDS| = VDD/2, VGS = 0.5 V
+    let point = table.at_density(row.l, row.id_w, vds).unwrap();
+    assert!((point.vgs - row.vgs).abs() < 1e-9 && (point.gm_id / row.gm_id - 1.0).abs() < 1e-9);
+
+    // halfway in log ID/W between two steps lands between their VGS
+    let next = table.sweep(2, 1)[51];
+    let between = table.at_density(row.l, (row.id_w * next.id_w).sqrt(), vds).unwrap();
+    assert!(between.vgs > row.vgs && between.vgs < next.vgs, "{between:?}");
+}
+
+#[test]
+fn a_density_outside_the_sweep_or_garbled_is_refused() {
+    let table = typical_pfet();
+    let vds = table.corner.vdd / 2.0;
+    let rows = table.sweep(2, 1);
+    let top = rows[rows.len() - 1].id_w;
+    assert!(table.at_density(1.0, top * 0.999, vds).is_ok());
+    let above = table.at_density(1.0, top * 1.001, vds).unwrap_err().to_string();
+    assert!(above.contains("VGS = VDD"), "{above}");
+    assert!(table.at_density(1.0, rows[0].id_w * 0.5, vds).is_err());
+    for density in [0.0, -1e-6, f64::NAN, f64::INFINITY] {
+        assert!(table.at_density(1.0, density, vds).is_err(), "{density}");
+    }
+    let length = table.at_density(1.5, 1e-7, vds).unwrap_err().to_string();
+    assert!(length.contains("not a tabulated length"), "{length}");
+    let drain = table.at_density(1.0, 1e-7, 0.3).unwrap_err().to_string();
+    assert!(drain.contains("not tabulated"), "{drain}");
+}
+
+#[test]
+fn the_large_size_coefficient_is_the_larger_pair() {
+    let corners = raisize::limits::read_corners(&default_limits()).unwrap();
+    let typical = corners.iter().find(|c| c.name == "tt").unwrap();
+    let path = raisize::sizing::tables::mismatch_path(&real_tables(), "tt");
+    let mismatch = raisize::sizing::tables::load_mismatch(&path, typical).unwrap();
+    for device in raisize::sizing::tables::Device::ALL {
+        let largest = mismatch
+            .rows
+            .iter()
+            .filter(|r| r.device == device)
+            .max_by(|a, b| (a.w * a.l).total_cmp(&(b.w * b.l)))
+            .unwrap();
+        assert_eq!(mismatch.a_vt_large(device).unwrap(), largest.a_vt);
+        assert!((largest.w, largest.l) == (4.0, 4.0));
+    }
+
+    // rows in the other order give the same pick
+    let mut reversed = mismatch.clone();
+    reversed.rows.reverse();
+    for device in raisize::sizing::tables::Device::ALL {
+        assert_eq!(
+            reversed.a_vt_large(device).unwrap(),
+            mismatch.a_vt_large(device).unwrap()
+        );
+    }
+}
+
+#[test]
+fn an_unmet_phase_margin_names_the_worst_corner() {
+    // the two designs have their least margin at different corners
+    let mut named = Vec::new();
+    for (name, gbw, load) in [("fast", "60MHz", "300f"), ("loaded", "6MHz", "1p")] {
+        let out = scratch(&format!("worst_{name}"));
+        sized(["a1", gbw, load, "30"], &out);
+        let predicted = figures(&out.join("amp/amp_a1.predicted"));
+        let (corner, margin) = CORNERS
+            .iter()
+            .map(|c| (*c, predicted[&format!("{c}.phase_margin_deg")]))
+            .min_by(|a, b| a.1.total_cmp(&b.1))
+            .unwrap();
+        let asked = format!("{:.1}", (margin + 0.5).clamp(30.0, 80.0));
+        let message = refused(["a1", gbw, load, &asked], &["phase margin", corner], &out);
+        assert!(message.contains(&format!("at {corner}:")), "{message}");
+        named.push(corner);
+        fs::remove_dir_all(&out).unwrap();
+    }
+    assert_ne!(
+        named[0], named[1],
+        "both designs have their worst corner at {}",
+        named[0]
+    );
+}

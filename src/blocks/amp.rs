@@ -296,19 +296,24 @@ impl Amp {
         };
         for tables in corners {
             let prediction = amp.predict(tables)?;
-            ensure!(
-                prediction.phase_margin >= targets.pm,
-                "the phase margin of {} degrees cannot be met at {}: the hand model gives {:.1} degrees \
-                 with a GBW of {} into {} (output pole at {})",
-                targets.pm,
-                tables.corner.name,
-                prediction.phase_margin,
-                format_quantity(prediction.gbw, "Hz"),
-                format_quantity(targets.load, "F"),
-                format_quantity(prediction.output_pole, "Hz")
-            );
             amp.predictions.push(prediction);
         }
+        let worst = amp
+            .predictions
+            .iter()
+            .min_by(|a, b| a.phase_margin.total_cmp(&b.phase_margin))
+            .context("no corner was predicted")?;
+        ensure!(
+            worst.phase_margin >= targets.pm,
+            "the phase margin of {} degrees cannot be met at {}: the hand model gives {:.1} degrees \
+             with a GBW of {} into {} (output pole at {})",
+            targets.pm,
+            worst.corner,
+            worst.phase_margin,
+            format_quantity(worst.gbw, "Hz"),
+            format_quantity(targets.load, "F"),
+            format_quantity(worst.output_pole, "Hz")
+        );
         Ok(amp)
     }
 
