@@ -15,7 +15,7 @@ the hand model at every corner as ``name = value`` lines. ``make amp`` runs both
 sets A1's GBW). The amplifiers are measured on their schematics; their layout comes later.
 
 Every bench figure below comes from ``signoff run signoff/schmitt.toml`` in the CI run of
-2026-12-25 in ``/work/ci13``, on the commit that added this note. The loop-gain figures come from
+2026-12-25 in ``/work/ci14``, on the commit that added this note. The loop-gain figures come from
 ``make study-gbw`` on the same tree, outside CI.
 
 Circuit
@@ -280,16 +280,14 @@ trip budget's 1 mV.
 
 Each kind of predicted figure is compared once with a second simulation. The GBW is 0.72 to 0.86
 of the prediction for A1, but 1.7 to 2.2 times the prediction for A3, so for A3 the hand model is
-off by about a factor of 2. The cause is the compensation through the cascode. Its current
-reaches node A only through the cascode of the output side, whose gm at tt is 20.6 uS in A1 and
-10.2 uS in A3, a quarter of the pair's 81.8 uS and 41.6 uS. Above gm_c / (2 pi Cc), 1.8 MHz in
-A1 and 0.3 MHz in A3, the capacitor no longer integrates, and the gain flattens near
-gm_in / gm_c until the output pole takes over. In A1 the crossover lies near that frequency, in
-A3 far above it. Tying the copy's gate to a DC copy of the mirror's gate, which removes the
-sink's feed-forward, raised the GBW at tt from 5.36 to 6.10 MHz in A1 and from 2.45 to 3.28 MHz
-in A3, so the feed-forward is not the cause. For the integrator model to hold, the cascodes need a
-gm well above the pair's, which means branch currents several times larger and, with them, a
-smaller ratio of the sink's largest current to its rest current. The phase margin is within
+off by about a factor of 2, and the cause is not settled. The compensation current reaches node A
+only through the cascode of the output side, whose gm at tt is 20.6 uS in A1 and 10.2 uS in A3, a
+quarter of the pair's 81.8 uS and 41.6 uS, so above gm_c / (2 pi Cc) (1.8 MHz in A1, 0.3 MHz in
+A3) the capacitor may no longer act as an integrator. A three-node model of the output side with
+the operating point's gm and gds did not reproduce either bench (it put both
+crossovers near 100 MHz), so it was not taken. Tying the copy's gate to a DC copy of the mirror's
+gate, which removes the sink's feed-forward, raised the GBW at tt from 5.36 to 6.10 MHz in A1 and
+from 2.45 to 3.28 MHz in A3, so the feed-forward is not the cause either. The phase margin is within
 4.4 degrees for A1 and 28 to 43 degrees above the prediction for A3, so the hand model is far too
 cautious for A3 and makes its capacitor 5.6 pF. A1's input device has 977 fF to 1085 fF
 of Cgg in the bench's operating point (``a1.input_cgg_ff``) against 1214 fF to 1364 fF predicted,
@@ -358,7 +356,8 @@ and the doubled capacitor then landed inside instead.
 Attempts
 --------
 
-The benches of three designs on their schematics, each run on all five corners:
+The benches of three designs on their schematics, each run on all five corners. The sink
+current of the first two was taken with 100 mV of overdrive, before the bench moved to 200 mV:
 
 .. list-table::
    :header-rows: 1
@@ -373,9 +372,9 @@ The benches of three designs on their schematics, each run on all five corners:
      - 3.8 to 5.7
      - 4.3 to 6.4
    * - sink current, uA
-     - 10.6 to 14.5
-     - 14.1 to 17.2
-     - 27.7 to 31.7
+     - 10.6 to 14.5 (100 mV)
+     - 14.1 to 17.2 (100 mV)
+     - 27.7 to 31.7 (200 mV)
    * - offset sigma, mV
      - 0.856
      - 0.793
