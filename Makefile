@@ -54,24 +54,22 @@ clean:
 PDK_ROOT ?= /opt/pdk
 STUDY_CORNERS := tt/27/1.2 ss/125/1.08 ff/-40/1.32 sf/-40/1.08 fs/-40/1.08
 
-# Each run folder gets the kit's start-up file, the corner and a copy of the netlist it simulated.
-# ngspice -b exits 0 after most deck errors, so the log is checked as well.
+# Each run folder gets a start-up file for one thread, the corner and a copy of the netlist it
+# simulated. benches/study/figures reads each log for errors and counts its figures.
+SPICEINIT := set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n
 study-charge: layout
 	signoff extract signoff/schmitt.toml mocd3
 	@set -e; for corner in $(STUDY_CORNERS); do \
 	  set -- $$(echo $$corner | tr / ' '); \
 	  dir=build/study/divider_charge/$$1; \
 	  rm -rf $$dir; mkdir -p $$dir; \
-	  cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit $$dir/.spiceinit; \
+	  printf '$(SPICEINIT)' > $$dir/.spiceinit; \
 	  cp build/extracted/mocd3.spice $$dir/; \
 	  printf '.lib %s %s\n.param vdd = %s\n.temp %s\n' \
 	    $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$1 $$3 $$2 > $$dir/corner.spice; \
 	  (cd $$dir && ngspice -b $(CURDIR)/benches/study/divider_charge.sp > ngspice.log 2>&1) \
 	    || { echo "$$1: ngspice failed, see $$dir/ngspice.log"; exit 1; }; \
-	  if grep -qiE 'error|failed' $$dir/ngspice.log \
-	    || [ $$(grep -cE '^q_\w+ = -?[0-9]' $$dir/ngspice.log) -ne 12 ]; then \
-	    echo "$$1: figures missing, see $$dir/ngspice.log"; exit 1; fi; \
-	  grep -E '^q_' $$dir/ngspice.log | sed "s/^/$$1 /"; \
+	  benches/study/figures $$dir/ngspice.log $$1 12; \
 	done
 
 study-op: layout tables
@@ -91,7 +89,7 @@ study-gbw: amp
 	  for copy in design doubled halved; do \
 	    dir=build/study/gbw_probe/$$name/$$copy; \
 	    rm -rf $$dir; mkdir -p $$dir; \
-	    cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit $$dir/.spiceinit; \
+	    printf '$(SPICEINIT)' > $$dir/.spiceinit; \
 	    cp benches/study/op_parts.sp $$dir/; \
 	    case $$copy in design) scale=1;; doubled) scale=2;; halved) scale=0.5;; esac; \
 	    awk -v s=$$scale '/^XCC / { for (i = 1; i <= NF; i++) if ($$i ~ /^l=/) $$i = "l=" substr($$i, 3) * s } { print }' \
@@ -100,12 +98,10 @@ study-gbw: amp
 	    cp build/tables/$$name/corner.spice $$dir/; \
 	    (cd $$dir && ngspice -b $(CURDIR)/benches/study/gbw_probe.sp > ngspice.log 2>&1) \
 	      || { echo "$$name $$copy: ngspice failed, see $$dir/ngspice.log"; exit 1; }; \
-	    if grep -qiE 'error|failed' $$dir/ngspice.log \
-	      || [ $$(grep -cE '^probe\.\w+ = -?[0-9]' $$dir/ngspice.log) -ne 7 ]; then \
-	      echo "$$name $$copy: figures missing, see $$dir/ngspice.log"; exit 1; fi; \
-	    grep -E '^probe\.' $$dir/ngspice.log | sed "s/^/$$name $$copy /"; \
-	    ratio=$$(awk '$$1 == "probe.ratio" { print $$3 }' $$dir/ngspice.log); \
-	    check=$$(awk '$$1 == "probe.check_miss_pct" { print $$3 }' $$dir/ngspice.log); \
+	    benches/study/figures $$dir/ngspice.log $$name/$$copy 7 > $$dir/figures.txt; \
+	    cat $$dir/figures.txt; \
+	    ratio=$$(awk '$$2 == "probe.ratio" { print $$3 }' $$dir/figures.txt); \
+	    check=$$(awk '$$2 == "probe.check_miss_pct" { print $$3 }' $$dir/figures.txt); \
 	    inside=$$(awk -v r=$$ratio 'BEGIN { print (r >= 0.7 && r <= 1.3) ? 1 : 0 }'); \
 	    sound=$$(awk -v e=$$check 'BEGIN { print (e >= -1 && e <= 1) ? 1 : 0 }'); \
 	    [ $$sound = 1 ] || { echo "$$name $$copy: the probe misses its check loop by $$check%"; status=1; }; \

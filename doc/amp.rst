@@ -15,7 +15,7 @@ the hand model at every corner as ``name = value`` lines. ``make amp`` runs both
 sets A1's GBW). The amplifiers are measured on their schematics; their layout comes later.
 
 Every bench figure below comes from ``signoff run signoff/schmitt.toml`` in the CI run of
-2026-12-25 in ``/work/ci14``, on the commit that added this note. The loop-gain figures come from
+2026-12-25 in ``/work/ci15``, on the commit that added this note. The loop-gain figures come from
 ``make study-gbw`` on the same tree, outside CI.
 
 Circuit
@@ -356,8 +356,12 @@ and the doubled capacitor then landed inside instead.
 Attempts
 --------
 
-The benches of three designs on their schematics, each run on all five corners. The sink
-current of the first two was taken with 100 mV of overdrive, before the bench moved to 200 mV:
+The benches of three designs on their schematics, each run on all five corners. The first
+comes from the CI run in ``/work/ci11`` (commit 25cbdc1) and the third from ``/work/ci15``. The
+second, and the other trials named in this note (the Miller capacitor, the copy tied to DC, the
+subtracted copy and A1 asked for 20 MHz), come from ``signoff sim --schematic`` on uncommitted
+copies of the generator in a scratch clone, whose netlists are not kept. The sink current of the
+first two was taken with 100 mV of overdrive, before the bench moved to 200 mV:
 
 .. list-table::
    :header-rows: 1

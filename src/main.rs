@@ -188,15 +188,11 @@ fn amp(
     let folder = out.join("amp");
     let files = [
         (format!("{}.spice", cell.name), raisize::write::spice::netlist(&cell)),
-        (format!("{}.predicted", cell.name), sized.figures_text(&command)),
+        (format!("{}.predicted", cell.name), sized.figures_text(&command, &cell)),
     ];
     let written = raisize::write::write_files(&folder, &files)?;
 
-    let worst = sized
-        .predictions
-        .iter()
-        .min_by(|a, b| a.phase_margin.total_cmp(&b.phase_margin))
-        .context("no corner was predicted")?;
+    let worst = sized.worst();
     eprintln!(
         "{}: {} devices, input pair {} x 10/1 um, Cc {:.0} fF, {:.1} uA at rest, least phase margin {:.1} deg at {}",
         cell.name,

@@ -3,6 +3,9 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
+mod common;
+use common::tree;
+
 const CORNERS: [&str; 5] = ["tt", "ss_hot", "ff_cold", "sf_cold", "fs_cold"];
 const MIM_FARADS_PER_UM2: f64 = 2e-15;
 
@@ -43,25 +46,6 @@ fn amp(values: [&str; 4], tables: &Path, limits: &Path, out: &Path) -> Output {
         .args(["--tables", &paths[0], "--limits", &paths[1], "--out", &paths[2]])
         .output()
         .unwrap()
-}
-
-/// Every file and folder under `folder`, with the bytes of each file.
-fn tree(folder: &Path) -> BTreeMap<PathBuf, Option<Vec<u8>>> {
-    let mut found = BTreeMap::new();
-    let mut pending = vec![folder.to_path_buf()];
-    while let Some(current) = pending.pop() {
-        for entry in fs::read_dir(&current).unwrap() {
-            let path = entry.unwrap().path();
-            let relative = path.strip_prefix(folder).unwrap().to_path_buf();
-            if fs::symlink_metadata(&path).unwrap().is_dir() {
-                found.insert(relative, None);
-                pending.push(path);
-            } else {
-                found.insert(relative, Some(fs::read(&path).unwrap()));
-            }
-        }
-    }
-    found
 }
 
 /// Runs a sizing that must succeed on the real tables; gives its stderr.

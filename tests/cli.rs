@@ -1,4 +1,3 @@
-use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
@@ -7,6 +6,9 @@ use gds21::GdsLibrary;
 use lef21::LefLibrary;
 
 use raisize::blocks::divider::DividerPair;
+
+mod common;
+use common::tree;
 
 fn scratch(name: &str) -> PathBuf {
     let folder = std::env::temp_dir().join(format!("raisize-cli-{}-{name}", std::process::id()));
@@ -29,25 +31,6 @@ fn files(folder: &Path) -> Vec<String> {
         .unwrap_or_default();
     names.sort();
     names
-}
-
-/// Every file and folder under `folder`, with the bytes of each file.
-fn tree(folder: &Path) -> BTreeMap<PathBuf, Option<Vec<u8>>> {
-    let mut found = BTreeMap::new();
-    let mut pending = vec![folder.to_path_buf()];
-    while let Some(current) = pending.pop() {
-        for entry in fs::read_dir(&current).unwrap() {
-            let path = entry.unwrap().path();
-            let relative = path.strip_prefix(folder).unwrap().to_path_buf();
-            if fs::symlink_metadata(&path).unwrap().is_dir() {
-                found.insert(relative, None);
-                pending.push(path);
-            } else {
-                found.insert(relative, Some(fs::read(&path).unwrap()));
-            }
-        }
-    }
-    found
 }
 
 fn schmitt(iref: &str, bits: &str, folder: &Path) -> Output {

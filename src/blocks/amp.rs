@@ -147,20 +147,18 @@ impl Targets {
         let within = |value: f64, least: f64, most: f64| {
             value.is_finite() && value >= least * (1.0 - 1e-9) && value <= most * (1.0 + 1e-9)
         };
-        ensure!(
-            within(self.gbw, GBW_MIN, GBW_MAX),
-            "the GBW must be {} to {}, not {}",
-            format_quantity(GBW_MIN, "Hz"),
-            format_quantity(GBW_MAX, "Hz"),
-            format_significant(self.gbw, "Hz", 12)
-        );
-        ensure!(
-            within(self.load, LOAD_MIN, LOAD_MAX),
-            "the load must be {} to {}, not {}",
-            format_quantity(LOAD_MIN, "F"),
-            format_quantity(LOAD_MAX, "F"),
-            format_significant(self.load, "F", 12)
-        );
+        for (what, value, least, most, unit) in [
+            ("GBW", self.gbw, GBW_MIN, GBW_MAX, "Hz"),
+            ("load", self.load, LOAD_MIN, LOAD_MAX, "F"),
+        ] {
+            ensure!(
+                within(value, least, most),
+                "the {what} must be {} to {}, not {}",
+                format_quantity(least, unit),
+                format_quantity(most, unit),
+                format_significant(value, unit, 12)
+            );
+        }
         ensure!(
             within(self.pm, PM_MIN, PM_MAX),
             "the phase margin must be {PM_MIN} to {PM_MAX} degrees, not {}",
@@ -298,11 +296,7 @@ impl Amp {
             let prediction = amp.predict(tables)?;
             amp.predictions.push(prediction);
         }
-        let worst = amp
-            .predictions
-            .iter()
-            .min_by(|a, b| a.phase_margin.total_cmp(&b.phase_margin))
-            .context("no corner was predicted")?;
+        let worst = amp.worst();
         ensure!(
             worst.phase_margin >= targets.pm,
             "the phase margin of {} degrees cannot be met at {}: the hand model gives {:.1} degrees \
@@ -358,6 +352,14 @@ impl Amp {
             fold_pole,
             mirror_pole,
         })
+    }
+
+    /// The corner of least phase margin; the first of equal ones.
+    pub fn worst(&self) -> &Prediction {
+        self.predictions
+            .iter()
+            .min_by(|a, b| a.phase_margin.total_cmp(&b.phase_margin))
+            .expect("a sized amplifier has a prediction at every corner")
     }
 
     pub fn quiescent(&self) -> f64 {
@@ -467,7 +469,7 @@ impl Amp {
     }
 
     /// The predicted figures as `name = value` lines, one group a corner.
-    pub fn figures_text(&self, command: &str) -> String {
+    pub fn figures_text(&self, command: &str, cell: &Cell) -> String {
         let mut text = String::new();
         writeln!(text, "# {command}").unwrap();
         writeln!(
@@ -478,7 +480,7 @@ impl Amp {
         writeln!(text, "cc_ff = {:.1}", self.cc.capacitance() * 1e15).unwrap();
         writeln!(text, "input_fingers = {}", self.input_fingers).unwrap();
         writeln!(text, "input_area_um2 = {:.1}", self.input_area()).unwrap();
-        writeln!(text, "gate_area_um2 = {:.1}", self.gate_area()).unwrap();
+        writeln!(text, "gate_area_um2 = {:.1}", gate_area(cell)).unwrap();
         writeln!(text, "quiescent_ua = {:.2}", self.quiescent() * 1e6).unwrap();
         writeln!(text, "sink_limit_ua = {:.2}", self.sink_limit() * 1e6).unwrap();
         for p in &self.predictions {
@@ -497,15 +499,11 @@ impl Amp {
     pub fn input_area(&self) -> f64 {
         self.input_fingers as f64 * um(INPUT_FINGER) * um(INPUT_L)
     }
+}
 
-    /// Gate area of every device of the cell, in um2.
-    pub fn gate_area(&self) -> f64 {
-        self.build()
-            .devices
-            .iter()
-            .map(|d| um(d.mos.total_width()) * um(d.mos.l))
-            .sum()
-    }
+/// Gate area of every device of `cell`, in um2.
+pub fn gate_area(cell: &Cell) -> f64 {
+    cell.devices.iter().map(|d| um(d.mos.total_width()) * um(d.mos.l)).sum()
 }
 
 /// Pole of the mirror's gate, which carries the two mirror devices and the copy that drives the

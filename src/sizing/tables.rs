@@ -212,14 +212,7 @@ impl Table {
             self.corner.name,
             self.device.name()
         );
-        let tabulated = vds_values(&self.corner);
-        let Some(vds_index) = tabulated.iter().position(|v| (v - vds).abs() <= VDS_MATCH) else {
-            bail!(
-                "{query}: |VDS| is not tabulated (the table has {} V and {} V)",
-                decimal(tabulated[0]),
-                decimal(tabulated[1])
-            );
-        };
+        let vds_index = self.vds_index(vds, &query)?;
         ensure!(gm_id.is_finite(), "{query}: gm/ID is not a number");
 
         let shortest = self.lengths[0];
@@ -236,7 +229,7 @@ impl Table {
             decimal(longest)
         );
 
-        if let Some(index) = self.lengths.iter().position(|&t| (t - l).abs() <= LENGTH_MATCH * t) {
+        if let Some(index) = self.length_index(l) {
             return self.at_length(index, vds_index, gm_id, &query);
         }
         let upper = self.lengths.iter().position(|&t| t > l).unwrap();
@@ -259,15 +252,9 @@ impl Table {
             id_w.is_finite() && id_w > 0.0,
             "{query}: the density must be a positive number"
         );
-        let tabulated = vds_values(&self.corner);
-        let vds_index = tabulated
-            .iter()
-            .position(|v| (v - vds).abs() <= VDS_MATCH)
-            .ok_or_else(|| anyhow!("{query}: |VDS| is not tabulated"))?;
+        let vds_index = self.vds_index(vds, &query)?;
         let length = self
-            .lengths
-            .iter()
-            .position(|&t| (t - l).abs() <= LENGTH_MATCH * t)
+            .length_index(l)
             .ok_or_else(|| anyhow!("{query}: L is not a tabulated length"))?;
         let rows = self.sweep(length, vds_index);
         let last = &rows[rows.len() - 1];
@@ -284,6 +271,22 @@ impl Table {
         let (a, b) = (&rows[above - 1], &rows[above]);
         let t = (id_w / a.id_w).ln() / (b.id_w / a.id_w).ln();
         Ok(blend(&point_of(a), &point_of(b), t))
+    }
+
+    fn vds_index(&self, vds: f64, query: &str) -> Result<usize> {
+        let tabulated = vds_values(&self.corner);
+        let Some(index) = tabulated.iter().position(|v| (v - vds).abs() <= VDS_MATCH) else {
+            bail!(
+                "{query}: |VDS| is not tabulated (the table has {} V and {} V)",
+                decimal(tabulated[0]),
+                decimal(tabulated[1])
+            );
+        };
+        Ok(index)
+    }
+
+    fn length_index(&self, l: f64) -> Option<usize> {
+        self.lengths.iter().position(|&t| (t - l).abs() <= LENGTH_MATCH * t)
     }
 
     fn at_length(&self, length: usize, vds: usize, gm_id: f64, query: &str) -> Result<Point> {

@@ -126,8 +126,10 @@ pub fn microns(nm: i64) -> String {
     text.trim_end_matches('0').trim_end_matches('.').to_string()
 }
 
-/// Writes each (name, text) into `folder` so that either all of them are replaced or none:
-/// every file is written under a temporary name first and renamed into place once all are.
+/// Writes each (name, text) into `folder`. Every file is written under a temporary name first
+/// and renamed into place once all are, and nothing is written if a file of those names is in
+/// the way and is not a regular file. A rename that fails after the first leaves the earlier
+/// files replaced and removes the rest of the temporary ones.
 pub fn write_files(folder: &Path, files: &[(String, String)]) -> Result<Vec<PathBuf>> {
     fs::create_dir_all(folder).with_context(|| format!("cannot create the folder {}", folder.display()))?;
     let staged: Vec<(PathBuf, PathBuf)> = files
