@@ -3,7 +3,8 @@ RAISIZE := target/release/raisize
 IREF ?= 10u
 BITS ?= 3
 
-.PHONY: all tool layout edges tables amp test signoff signoff-edges clean study-charge study-op study-gbw
+.PHONY: all tool layout edges tables amp test misses signoff signoff-edges clean study-charge study-op study-gbw \
+	study-gbw-runs
 
 all: layout
 
@@ -32,10 +33,20 @@ amp: tool
 	$(RAISIZE) amp --role a1 --gbw $(A1_GBW) --cl 300f --pm 60
 	$(RAISIZE) amp --role a3 --gbw 1MHz --cl 1p --pm 60
 
+# The cargo tests come last, because some compare the predictions with the sign-off's benches
+# and with the GBW probe.
 test: layout edges tables amp
-	$(CARGO) test --release --locked
 	signoff run signoff/schmitt.toml
 	$(MAKE) signoff-edges
+	$(MAKE) study-gbw-runs
+	$(CARGO) test --release --locked
+
+# The known misses of tests/misses: every listed case must still fail with its own message.
+# Cargo's exit is left to the check, because the listed cases fail by design.
+misses:
+	@mkdir -p build
+	-$(CARGO) test --release --locked --no-fail-fast -- --ignored > build/misses.txt 2>&1
+	tests/check_misses build/misses.txt tests/misses
 
 signoff: layout amp
 	signoff run signoff/schmitt.toml
@@ -77,12 +88,12 @@ study-op: layout tables
 	benches/study/operating_point
 
 # A1's predicted GBW against a loop-gain probe in its loop through M3 and C_X, on the design
-# and on copies with the compensation capacitor doubled and halved. The design must land within
-# 30% of the prediction, and both copies outside it.
+# and on copies with the compensation capacitor doubled and halved. tests/gbw_probe.rs judges the
+# runs: the design must land within 30% of the prediction, and both copies outside it.
 # Each run takes its corner from the header that `raisize tables` wrote for it.
 GBW_CORNERS := tt ss_hot fs_cold
-study-gbw: amp
-	@set -e; status=0; for name in $(GBW_CORNERS); do \
+study-gbw-runs: amp
+	@set -e; for name in $(GBW_CORNERS); do \
 	  gbw=$$(awk -v c=$$name '$$1 == c ".gbw_mhz" { print $$3 * 1e6 }' build/amp/amp_a1.predicted); \
 	  cin=$$(awk -v c=$$name '$$1 == c ".input_cap_ff" { print $$3 * 1e-15 }' build/amp/amp_a1.predicted); \
 	  [ -n "$$gbw" ] && [ -n "$$cin" ] || { echo "$$name: no prediction in build/amp/amp_a1.predicted"; exit 1; }; \
@@ -100,14 +111,8 @@ study-gbw: amp
 	      || { echo "$$name $$copy: ngspice failed, see $$dir/ngspice.log"; exit 1; }; \
 	    benches/study/figures $$dir/ngspice.log $$name/$$copy 7 > $$dir/figures.txt; \
 	    cat $$dir/figures.txt; \
-	    ratio=$$(awk '$$2 == "probe.ratio" { print $$3 }' $$dir/figures.txt); \
-	    check=$$(awk '$$2 == "probe.check_miss_pct" { print $$3 }' $$dir/figures.txt); \
-	    inside=$$(awk -v r=$$ratio 'BEGIN { print (r >= 0.7 && r <= 1.3) ? 1 : 0 }'); \
-	    sound=$$(awk -v e=$$check 'BEGIN { print (e >= -1 && e <= 1) ? 1 : 0 }'); \
-	    [ $$sound = 1 ] || { echo "$$name $$copy: the probe misses its check loop by $$check%"; status=1; }; \
-	    case $$copy in \
-	      design) [ $$inside = 1 ] || { echo "$$name: the probe is $$ratio times the prediction, outside 30%"; status=1; };; \
-	      *) [ $$inside = 0 ] || { echo "$$name $$copy: the probe is $$ratio times the prediction, inside 30%, so a factor of 2 goes unseen"; status=1; };; \
-	    esac; \
 	  done; \
-	done; exit $$status
+	done
+
+study-gbw: study-gbw-runs
+	$(CARGO) test --release --locked --test gbw_probe -- --include-ignored

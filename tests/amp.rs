@@ -3,8 +3,10 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
+use raisize::blocks::amp::{compensation, pair_area};
+
 mod common;
-use common::tree;
+use common::{figures, tree};
 
 const CORNERS: [&str; 5] = ["tt", "ss_hot", "ff_cold", "sf_cold", "fs_cold"];
 const MIM_FARADS_PER_UM2: f64 = 2e-15;
@@ -90,32 +92,6 @@ fn with(index: usize, value: &str) -> [&str; 4] {
     let mut values = GOOD;
     values[index] = value;
     values
-}
-
-/// The predicted figures, checking that each line is a comment or `name = number`.
-fn figures(path: &Path) -> BTreeMap<String, f64> {
-    let text = fs::read_to_string(path).unwrap();
-    let mut found = BTreeMap::new();
-    for line in text.lines() {
-        if line.starts_with("# ") {
-            continue;
-        }
-        let (name, value) = line
-            .split_once(" = ")
-            .unwrap_or_else(|| panic!("{}: '{line}' is not a comment or name = number", path.display()));
-        let named = !name.is_empty() && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '.');
-        assert!(named, "{}: '{name}' is not a name", path.display());
-        let number: f64 = value
-            .parse()
-            .unwrap_or_else(|_| panic!("{}: '{value}' is not a number", path.display()));
-        assert!(number.is_finite(), "{}: {line}", path.display());
-        assert!(
-            found.insert(name.to_string(), number).is_none(),
-            "{}: {name} twice",
-            path.display()
-        );
-    }
-    found
 }
 
 /// The corner and margin of the stderr line `... least phase margin X deg at CORNER`.
@@ -715,4 +691,133 @@ fn an_unmet_phase_margin_names_the_worst_corner() {
         "both designs have their worst corner at {}",
         named[0]
     );
+}
+
+// OFFSET SIZING
+/// The `max` of a project row in signoff/schmitt.rows.toml.
+fn row_max(name: &str) -> f64 {
+    let text = fs::read_to_string(root().join("signoff/schmitt.rows.toml")).unwrap();
+    let document: toml::Table = text.parse().unwrap();
+    document["spec"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .find(|row| row["name"].as_str() == Some(name))
+        .and_then(|row| row["max"].as_float())
+        .unwrap_or_else(|| panic!("no row {name} with a max"))
+}
+
+fn typical_mismatch() -> raisize::sizing::tables::Mismatch {
+    let corners = raisize::limits::read_corners(&default_limits()).unwrap();
+    let typical = corners.iter().find(|c| c.name == "tt").unwrap();
+    raisize::sizing::tables::load_mismatch(&raisize::sizing::tables::mismatch_path(&real_tables(), "tt"), typical)
+        .unwrap()
+}
+
+#[test]
+fn the_input_pair_is_the_smallest_that_meets_the_offset_row() {
+    let a_p = typical_mismatch()
+        .a_vt_large(raisize::sizing::tables::Device::Pfet)
+        .unwrap();
+    for role in ["a1", "a3"] {
+        let out = scratch(&format!("offset_{role}"));
+        sized(with(0, role), &out);
+        let predicted = figures(&out.join(format!("amp/amp_{role}.predicted")));
+        let limit = row_max(&format!("{role}_offset"));
+        let sigma = predicted["tt.offset_sigma_mv"];
+        assert!(
+            sigma <= limit,
+            "{role}: {sigma} mV predicted against the row's {limit} mV"
+        );
+
+        // the pair alone by hand, and the loads as the rest of the variance
+        let (area, fingers) = (predicted["input_area_um2"], predicted["input_fingers"]);
+        let pair = 2f64.sqrt() * a_p / area.sqrt();
+        assert!(
+            pair < sigma,
+            "{role}: the pair alone gives {pair} mV, the total {sigma} mV"
+        );
+        let loads = sigma.powi(2) - pair.powi(2);
+        let fewer = 2f64.sqrt() * a_p / (area * (fingers - 1.0) / fingers).sqrt();
+        assert!(
+            (fewer.powi(2) + loads).sqrt() > limit,
+            "{role}: {} fingers would still meet {limit} mV",
+            fingers - 1.0
+        );
+        fs::remove_dir_all(&out).unwrap();
+    }
+}
+
+#[test]
+fn the_loads_keep_their_share_up_to_half_the_variance() {
+    // 2 (10 mV um)^2 / (1 mV)^2 is 200 um2 for the pair alone
+    let alone = pair_area(10.0, 1e-3, 0.0);
+    assert!((alone - 200.0).abs() < 1e-9, "{alone}");
+    let under = pair_area(10.0, 1e-3, 1e-3 * 0.499f64.sqrt());
+    assert!((under - 200.0 / 0.501).abs() < 1e-6, "{under}");
+    let over = pair_area(10.0, 1e-3, 1e-3 * 0.501f64.sqrt());
+    assert!((over - 200.0).abs() < 1e-9, "{over}");
+}
+
+// COMPENSATION
+#[test]
+fn the_miller_capacitor_stays_between_its_smallest_and_largest_side() {
+    let largest = compensation(20.001e-12, 1e6).unwrap();
+    assert_eq!((largest.w, largest.l), (100_000, 100_000));
+    let error = compensation(20.01e-12, 1e6).unwrap_err().to_string();
+    assert!(
+        error.contains("20.01 pF") && error.contains("above the largest capacitor of 20 pF"),
+        "{error}"
+    );
+    assert_eq!(compensation(8.01e-15, 100e6).unwrap().w, 2000);
+    let error = compensation(7.99e-15, 100e6).unwrap_err().to_string();
+    assert!(error.contains("below the smallest capacitor of 8 fF"), "{error}");
+
+    // 1.854 pF at 2 fF/um2 is a side of 30.4467 um, floored to the 5 nm grid
+    assert_eq!(compensation(1.854e-12, 6e6).unwrap().w, 30_445);
+}
+
+// INPUT CAPACITANCE
+#[test]
+fn the_input_capacitance_is_written_in_femtofarads() {
+    let corners = raisize::limits::read_corners(&default_limits()).unwrap();
+    let typical = corners.iter().find(|c| c.name == "tt").unwrap();
+    let table = typical_pfet();
+    // half the tail: 16 units of 0.5 uA for A1 and 8 for A3
+    for (role, current) in [("a1", 4e-6), ("a3", 2e-6)] {
+        let out = scratch(&format!("input_cap_{role}"));
+        sized(with(0, role), &out);
+        let predicted = figures(&out.join(format!("amp/amp_{role}.predicted")));
+        let width = predicted["input_fingers"] * 10.0;
+        let point = table.at_density(1.0, current / width, typical.vdd / 2.0).unwrap();
+        let expected = point.cgg_w * width * 1e15;
+        let written = predicted["tt.input_cap_ff"];
+        assert!(
+            (written - expected).abs() <= 1e-3 * expected,
+            "{role}: {written} fF written, {expected} fF from the table"
+        );
+
+        // gate capacitance per um2 of a device near threshold: below the 8 fF of strong inversion
+        let per_area = written / predicted["input_area_um2"];
+        assert!(per_area > 1.0 && per_area < 8.5, "{role}: {per_area} fF/um2");
+        fs::remove_dir_all(&out).unwrap();
+    }
+}
+
+// TABLES WITHOUT THE TYPICAL CORNER
+#[test]
+fn tables_without_a_tt_corner_are_refused() {
+    let work = scratch("no_tt");
+    let out = work.join("out");
+    fs::create_dir_all(&out).unwrap();
+    let mut document: toml::Table = fs::read_to_string(default_limits()).unwrap().parse().unwrap();
+    document["corner"]
+        .as_array_mut()
+        .unwrap()
+        .retain(|corner| corner["name"].as_str() != Some("tt"));
+    let limits = work.join("no_tt.limits.toml");
+    fs::write(&limits, document.to_string()).unwrap();
+    refused_on(GOOD, &real_tables(), &limits, &["no tt corner"], &out);
+    assert!(tree(&out).is_empty());
+    fs::remove_dir_all(&work).unwrap();
 }

@@ -58,3 +58,28 @@ fn an_unparsed_value_fails() {
 fn a_missing_log_fails() {
     refused(&case("no_such.txt"), "3", "cannot read");
 }
+
+#[test]
+fn a_figure_name_with_digits_is_counted() {
+    let out = figures(&case("digits.txt"), "3");
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    assert_eq!(
+        String::from_utf8_lossy(&out.stdout),
+        "tt probe.r3_kohm 4.97\ntt probe.p2_mhz 97.2\ntt a1.gbw_mhz 5.35616\n"
+    );
+}
+
+#[test]
+fn an_error_in_the_middle_of_a_line_fails() {
+    refused(&case("error_mid.txt"), "3", "syntax error: unexpected");
+}
+
+#[test]
+fn a_timestep_too_small_fails() {
+    refused(&case("timestep.txt"), "3", "Timestep too small");
+}
+
+#[test]
+fn a_singular_matrix_fails() {
+    refused(&case("singular.txt"), "3", "singular matrix");
+}

@@ -2,10 +2,10 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use raisize::limits::{parse_corners, read_corners, Corner, Skew};
-use raisize::ngspice::{self, Job};
+use raisize::ngspice::{self, Job, Measures};
 use raisize::sizing::tables::{
-    load, load_all, load_mismatch, mismatch_path, table_path, vds_values, vgs_points, Device, Mismatch, MismatchRow,
-    Row, Table, LENGTHS, MAKE_COMMAND, MISMATCH_SIZES, VGS_STEP, WIDTH,
+    check_nominal, load, load_all, load_mismatch, mismatch_path, sweep_rows, table_path, vds_values, vgs_points,
+    Device, Mismatch, MismatchRow, Row, Table, LENGTHS, MAKE_COMMAND, MISMATCH_SIZES, VDS_LOW, VGS_STEP, WIDTH,
 };
 
 const LIMITS: &str = "[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 27\n\n\
@@ -675,4 +675,368 @@ fn mismatch_parameters_carry_the_larger_size() {
     assert!(text.contains(".csparam a_vt_pfet = 11.0000\n"), "{text}");
     let text = mismatch(&tt(), 12.0, 10.0).parameters().unwrap();
     assert!(text.contains(".csparam a_vt_pfet = 12.0000\n"), "{text}");
+}
+
+// READ-BACK OF EVERY COLUMN
+#[test]
+fn a_known_row_reads_back_column_by_column() {
+    let mut table = synthetic(&tt(), Device::Nfet);
+    let index = table
+        .rows
+        .iter()
+        .position(|r| r.l == 2.0 && r.vds == 0.6 && (r.vgs - 0.4).abs() < 1e-9)
+        .unwrap();
+    let known = Row {
+        id_w: 1.234567e-6,
+        gm_id: 2.345678e1,
+        gds_id: 3.456789e-2,
+        ft: 4.567891e9,
+        vt: 5.678912e-1,
+        cgg_w: 6.789123e-15,
+        ..table.rows[index]
+    };
+    table.rows[index] = known;
+    let path = written("known_row", &table.text());
+    let loaded = load(&path, &tt(), Device::Nfet).unwrap();
+    assert_eq!(loaded.rows[index], known);
+    fs::remove_dir_all(path.parent().unwrap()).unwrap();
+}
+
+#[test]
+fn columns_in_another_order_are_refused_by_the_column_line() {
+    let text = synthetic(&tt(), Device::Nfet).text();
+    let swapped = text.replace("gds/id [1/V],ft [Hz]", "ft [Hz],gds/id [1/V]");
+    assert_ne!(swapped, text);
+    let error = load_error("swapped_columns", &swapped);
+    assert!(error.contains(":15:") && error.contains("column line"), "{error}");
+}
+
+// GRID
+#[test]
+fn a_vds_off_the_grid_is_refused() {
+    let text = synthetic(&tt(), Device::Nfet).text();
+    let target = line_of(&text, "1,0.1,0.3,");
+    let error = load_error("vds_off_grid", &text.replacen("1,0.1,0.3,", "1,0.11,0.3,", 1));
+    assert!(
+        error.contains(&format!(":{target}:")) && error.contains("vds 0.1 V") && error.contains("0.11"),
+        "{error}"
+    );
+    let target = line_of(&text, "4,0.6,0.7,");
+    let error = load_error("vds_swapped", &text.replacen("4,0.6,0.7,", "4,0.1,0.7,", 1));
+    assert!(
+        error.contains(&format!(":{target}:")) && error.contains("vds 0.6 V"),
+        "{error}"
+    );
+}
+
+/// A synthetic table over `lengths`, rows and header alike, as a writer that skipped the
+/// order check would give it.
+fn table_over(lengths: &[f64]) -> Table {
+    let full = synthetic(&tt(), Device::Nfet);
+    let points = full.rows.len() / (2 * LENGTHS.len());
+    let mut rows = Vec::new();
+    for &l in lengths {
+        let source = LENGTHS.iter().position(|&t| t == l).unwrap();
+        for vds in 0..2 {
+            rows.extend_from_slice(full.sweep(source, vds));
+        }
+    }
+    assert_eq!(rows.len(), lengths.len() * 2 * points);
+    Table {
+        lengths: lengths.to_vec(),
+        rows,
+        ..full
+    }
+}
+
+#[test]
+fn header_lengths_that_fall_or_repeat_are_refused() {
+    for (name, lengths) in [
+        ("falling", [0.35, 1.0, 0.5, 2.0, 4.0, 8.0]),
+        ("repeated", [0.35, 0.5, 0.5, 2.0, 4.0, 8.0]),
+    ] {
+        let error = load_error(name, &table_over(&lengths).text());
+        assert!(
+            error.contains(":11:") && error.contains("positive and rising"),
+            "{name}: {error}"
+        );
+    }
+    let path = written("rising", &table_over(&[0.35, 1.0, 8.0]).text());
+    assert_eq!(load(&path, &tt(), Device::Nfet).unwrap().lengths, [0.35, 1.0, 8.0]);
+    fs::remove_dir_all(path.parent().unwrap()).unwrap();
+}
+
+#[test]
+fn an_extra_row_is_refused_with_its_line() {
+    let text = synthetic(&tt(), Device::Nfet).text();
+    let last = text.lines().last().unwrap();
+    let lines = text.lines().count();
+    let error = load_error("extra_row", &format!("{text}{last}\n"));
+    assert!(
+        error.contains(&format!(":{}:", lines + 1)) && error.contains("more rows than the grid"),
+        "{error}"
+    );
+}
+
+#[test]
+fn a_row_with_a_field_too_many_is_refused() {
+    let text = synthetic(&tt(), Device::Nfet).text();
+    let target = line_of(&text, "0.35,0.6,0.9,");
+    let line = text.lines().nth(target - 1).unwrap();
+    let error = load_error("extra_field", &text.replace(line, &format!("{line},1e-15")));
+    assert!(
+        error.contains(&format!(":{target}:")) && error.contains("10 fields, expected 9"),
+        "{error}"
+    );
+}
+
+#[test]
+fn a_density_or_capacitance_that_is_not_positive_is_refused() {
+    let text = synthetic(&tt(), Device::Nfet).text();
+    for (name, column) in [("zero_density", 3), ("negative_cgg", 8)] {
+        let target = line_of(&text, "2,0.6,0.5,");
+        let line = text.lines().nth(target - 1).unwrap();
+        let mut fields: Vec<&str> = line.split(',').collect();
+        fields[column] = if column == 3 { "0" } else { "-1e-15" };
+        let error = load_error(name, &text.replace(line, &fields.join(",")));
+        assert!(
+            error.contains(&format!(":{target}:")) && error.contains("not positive"),
+            "{name}: {error}"
+        );
+    }
+}
+
+// LOOKUP AWAY FROM VGS = 0
+const LEAK: f64 = 5e-12; // A/um, about the current at VGS = 0, so the peak of gm/ID lies above it
+
+/// The analytic device with a drain leakage floor: gm/ID starts low at VGS = 0, peaks in weak
+/// inversion and falls again.
+fn leaky(corner: &Corner) -> Table {
+    let mut table = synthetic(corner, Device::Nfet);
+    for row in &mut table.rows {
+        let current = id_w(row.vgs, row.l, row.vds);
+        row.gm_id = current * gm_id_at(overdrive(row.vgs, row.l, row.vds)) / (current + LEAK);
+        row.id_w = current + LEAK;
+    }
+    table
+}
+
+/// VGS above the peak where the leaky device's gm/ID equals `target`, by bisection.
+fn leaky_vgs(target: f64, l: f64, vds: f64, from: f64) -> f64 {
+    let gm_id = |vgs: f64| {
+        let current = id_w(vgs, l, vds);
+        current * gm_id_at(overdrive(vgs, l, vds)) / (current + LEAK)
+    };
+    let (mut low, mut high) = (from, 1.2);
+    for _ in 0..100 {
+        let middle = 0.5 * (low + high);
+        if gm_id(middle) > target {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    0.5 * (low + high)
+}
+
+#[test]
+fn a_peak_above_vgs_zero_is_searched_for() {
+    let table = leaky(&tt());
+    let sweep = table.sweep(2, 1);
+    let peak = (0..sweep.len())
+        .max_by(|&a, &b| sweep[a].gm_id.total_cmp(&sweep[b].gm_id))
+        .unwrap();
+    assert!(sweep[peak].vgs > 0.1, "the peak sits at {} V", sweep[peak].vgs);
+    let at_zero = sweep[0].gm_id;
+
+    // one target above the value at VGS = 0, and one below it
+    for target in [(at_zero + sweep[peak].gm_id) / 2.0, at_zero * 0.8, 10.0] {
+        let point = table.lookup(1.0, target, 0.6).unwrap();
+        let vgs = leaky_vgs(target, 1.0, 0.6, sweep[peak].vgs);
+        assert!(
+            point.vgs > sweep[peak].vgs && (point.vgs - vgs).abs() < 2e-3,
+            "gm/ID {target}: vgs {} against {vgs}",
+            point.vgs
+        );
+    }
+}
+
+#[test]
+fn the_lowest_tabulated_density_is_the_floor() {
+    let table = synthetic(&tt(), Device::Nfet);
+    let rows = table.sweep(2, 1);
+    let point = table.at_density(1.0, rows[0].id_w, 0.6).unwrap();
+    assert_eq!(point.vgs, 0.0);
+    let error = format!("{:#}", table.at_density(1.0, rows[0].id_w * 0.999, 0.6).unwrap_err());
+    assert!(error.contains("below the density at VGS = 0"), "{error}");
+    let next = table
+        .at_density(1.0, (rows[0].id_w * rows[1].id_w).sqrt(), 0.6)
+        .unwrap();
+    assert!(next.vgs > 0.0 && next.vgs < VGS_STEP, "{next:?}");
+}
+
+#[test]
+fn a_lookup_that_comes_to_nan_is_refused_with_its_corner() {
+    let slow = corners().remove(1);
+
+    // a density between a zero row and the next one
+    let mut table = synthetic(&slow, Device::Nfet);
+    let first = table.rows.iter().position(|r| r.l == 1.0 && r.vds == VDS_LOW).unwrap();
+    table.rows[first].id_w = 0.0;
+    let error = format!(
+        "{:#}",
+        table
+            .at_density(1.0, table.rows[first + 1].id_w / 2.0, VDS_LOW)
+            .unwrap_err()
+    );
+    assert!(error.contains("ss_hot") && error.contains("not a number"), "{error}");
+
+    // a capacitance that is not a number, between two lengths
+    let mut table = synthetic(&slow, Device::Nfet);
+    for row in table.rows.iter_mut().filter(|r| r.l == 2.0) {
+        row.cgg_w = f64::NAN;
+    }
+    let vds = slow.vdd / 2.0;
+    let error = format!("{:#}", table.lookup(1.5, 12.0, vds).unwrap_err());
+    assert!(error.contains("ss_hot") && error.contains("not a number"), "{error}");
+    assert!(table.lookup(0.7, 12.0, vds).is_ok());
+}
+
+// SUPPLY
+#[test]
+fn the_supply_must_be_the_tt_corner_supply() {
+    let origin = Path::new("case.limits.toml");
+    let corners = corners();
+    for vdd in [1.2, 1.2 + 5e-10, 1.2 - 5e-10] {
+        assert!(check_nominal(&corners, vdd, origin).is_ok(), "{vdd}");
+    }
+    for vdd in [1.2 + 2e-9, 1.2 - 2e-9, 1.21, 1.19, 1.249, 1.151, 1.26, 1.14] {
+        let error = format!("{:#}", check_nominal(&corners, vdd, origin).unwrap_err());
+        assert!(
+            error.contains("tt corner tt") && error.contains("case.limits.toml") && error.contains("is at 1.2 V"),
+            "{vdd}: {error}"
+        );
+    }
+    let error = format!("{:#}", check_nominal(&corners[1..], 1.2, origin).unwrap_err());
+    assert!(error.contains("no corner of process tt"), "{error}");
+}
+
+// SWEEP RESULTS
+/// A log of one sweep: every figure of the low sweep is 1 plus its index, of the half sweep 1000
+/// plus it, and the drain current doubles the figure.
+fn sweep_log(corner: &Corner, first: &str, second: &str) -> String {
+    let points = vgs_points(corner.vdd).unwrap();
+    let mut log = String::from("Note: Compatibility modes selected: hs a\n");
+    for (prefix, base) in [(first, 1.0), (second, 1000.0)] {
+        for name in ["vgs", "gm", "gds", "cgg", "vth", "id"] {
+            for k in 0..points {
+                let value = match name {
+                    "vgs" => k as f64 * VGS_STEP,
+                    "id" => 2.0 * (base + k as f64),
+                    _ => base + k as f64,
+                };
+                log += &format!("{prefix}.{name} = {value:e}\n");
+            }
+        }
+    }
+    log
+}
+
+#[test]
+fn the_sweep_rows_carry_their_own_vds() {
+    let corner = tt();
+    let points = vgs_points(corner.vdd).unwrap();
+    let measures = Measures::parse(
+        Path::new("build/runs/tables/tt/nfet_01v8_lvt_l1"),
+        &sweep_log(&corner, "low", "half"),
+    );
+    let rows = sweep_rows(&measures, &corner, 1.0).unwrap();
+    assert_eq!(rows.len(), 2 * points);
+    for (k, row) in rows.iter().enumerate() {
+        let (vds, base) = if k < points { (VDS_LOW, 1.0) } else { (0.6, 1000.0) };
+        let figure = base + (k % points) as f64;
+        assert_eq!((row.l, row.vds), (1.0, vds), "row {k}");
+        assert!((row.vgs - (k % points) as f64 * VGS_STEP).abs() < 1e-12, "row {k}");
+        assert_eq!(row.id_w, 2.0 * figure / WIDTH, "row {k}");
+        assert_eq!(row.gm_id, 0.5, "row {k}");
+        assert_eq!(row.cgg_w, figure / WIDTH, "row {k}");
+    }
+    assert_eq!(rows[0].vt, 1.0);
+    assert_eq!(rows[points].vt, 1000.0);
+}
+
+#[test]
+fn a_sweep_log_without_its_low_or_half_lines_is_refused() {
+    let corner = tt();
+    let measures = Measures::parse(Path::new("run"), &sweep_log(&corner, "low", "other"));
+    let error = format!("{:#}", sweep_rows(&measures, &corner, 1.0).unwrap_err());
+    assert!(error.contains("half.vgs"), "{error}");
+    let measures = Measures::parse(Path::new("run"), &sweep_log(&corner, "high", "half"));
+    let error = format!("{:#}", sweep_rows(&measures, &corner, 1.0).unwrap_err());
+    assert!(error.contains("low.vgs"), "{error}");
+}
+
+// MISMATCH FILE
+fn mismatch_error(name: &str, text: &str) -> String {
+    let folder = scratch(&format!("mismatch_{name}"));
+    let path = folder.join("mismatch.csv");
+    fs::write(&path, text).unwrap();
+    let error = format!("{:#}", load_mismatch(&path, &tt()).unwrap_err());
+    assert!(
+        error.contains(path.to_str().unwrap()),
+        "the error does not name the file: {error}"
+    );
+    fs::remove_dir_all(&folder).unwrap();
+    error
+}
+
+/// The mismatch text with field `column` of its first row set to `value`.
+fn first_row_with(column: usize, value: &str) -> (String, usize) {
+    let text = mismatch(&tt(), 6.0, 5.0).text();
+    let target = line_of(&text, "nfet_01v8_lvt,1,1,");
+    let line = text.lines().nth(target - 1).unwrap();
+    let mut fields: Vec<&str> = line.split(',').collect();
+    fields[column] = value;
+    (text.replace(line, &fields.join(",")), target)
+}
+
+#[test]
+fn a_pair_count_below_two_is_refused() {
+    for pairs in ["1", "0"] {
+        let (text, target) = first_row_with(3, pairs);
+        let error = mismatch_error(&format!("pairs_{pairs}"), &text);
+        assert!(
+            error.contains(&format!(":{target}:")) && error.contains(&format!("pairs '{pairs}'")),
+            "{error}"
+        );
+    }
+    let (text, _) = first_row_with(3, "2");
+    let folder = scratch("mismatch_pairs_2");
+    fs::write(folder.join("mismatch.csv"), text).unwrap();
+    assert_eq!(
+        load_mismatch(&folder.join("mismatch.csv"), &tt()).unwrap().rows[0].pairs,
+        2
+    );
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn an_empty_garbled_or_nan_mismatch_file_is_refused() {
+    assert!(mismatch_error("empty", "").contains("the file is empty"));
+
+    let text = mismatch(&tt(), 6.0, 5.0).text();
+    let target = line_of(&text, "pfet_01v8_lvt,4,4,");
+    let line = text.lines().nth(target - 1).unwrap();
+    let error = mismatch_error("ten_fields", &text.replace(line, &format!("{line},1,2")));
+    assert!(
+        error.contains(&format!(":{target}:")) && error.contains("10 fields, expected 8"),
+        "{error}"
+    );
+
+    let (text, target) = first_row_with(5, "NaN");
+    let error = mismatch_error("nan", &text);
+    assert!(
+        error.contains(&format!(":{target}:")) && error.contains("'NaN' is not a finite number"),
+        "{error}"
+    );
 }

@@ -238,13 +238,7 @@ impl Amp {
         let mut fingers = 50u32;
         for _ in 0..20 {
             let loads = load_spread(&design, typical, fingers)?;
-            let limit = design.offset_limit.powi(2);
-            let left = if loads.powi(2) <= limit / 2.0 {
-                limit - loads.powi(2)
-            } else {
-                limit
-            };
-            let area = 2.0 * (a_p * 1e-3).powi(2) / left; // um2
+            let area = pair_area(a_p, design.offset_limit, loads);
             let next = (area / (um(INPUT_FINGER) * um(INPUT_L))).ceil() as u32;
             if next == fingers {
                 break;
@@ -260,29 +254,7 @@ impl Amp {
             let (gm, _) = operating(tables, Device::Pfet, input_w, um(INPUT_L), input_current)?;
             gm_least = gm_least.min(gm);
         }
-        let cc_needed = gm_least / (2.0 * PI * targets.gbw);
-        let side = snap((cc_needed / MimCap::FARADS_PER_UM2).sqrt() * 1e3);
-        ensure!(
-            side >= CC_SIDE_MIN,
-            "the GBW of {} cannot be met: it needs {} of compensation, below the smallest capacitor of {}",
-            format_quantity(targets.gbw, "Hz"),
-            format_quantity(cc_needed, "F"),
-            format_quantity(
-                MimCap {
-                    w: CC_SIDE_MIN,
-                    l: CC_SIDE_MIN
-                }
-                .capacitance(),
-                "F"
-            )
-        );
-        ensure!(
-            side <= CC_SIDE_MAX,
-            "the GBW of {} cannot be met: it needs {} of compensation, above the largest capacitor",
-            format_quantity(targets.gbw, "Hz"),
-            format_quantity(cc_needed, "F")
-        );
-        let cc = MimCap { w: side, l: side };
+        let cc = compensation(gm_least / (2.0 * PI * targets.gbw), targets.gbw)?;
 
         let mut amp = Amp {
             role,
@@ -499,6 +471,49 @@ impl Amp {
     pub fn input_area(&self) -> f64 {
         self.input_fingers as f64 * um(INPUT_FINGER) * um(INPUT_L)
     }
+}
+
+/// Area in um2 of each input device for an input-referred sigma of `limit` V, from the
+/// coefficient `a_vt_mv_um` and the loads' share `loads` in V. Where the loads take more than
+/// half the variance, the pair is sized to the limit alone and the total lands above it.
+pub fn pair_area(a_vt_mv_um: f64, limit: f64, loads: f64) -> f64 {
+    let limit = limit.powi(2);
+    let left = if loads.powi(2) <= limit / 2.0 {
+        limit - loads.powi(2)
+    } else {
+        limit
+    };
+    2.0 * (a_vt_mv_um * 1e-3).powi(2) / left
+}
+
+/// The largest square MIM capacitor on the drawing grid that is no larger than `needed` farads,
+/// so that the GBW is at least `gbw`, or the reason that no capacitor between the smallest and
+/// the largest side gives it.
+pub fn compensation(needed: f64, gbw: f64) -> Result<MimCap> {
+    let side = snap((needed / MimCap::FARADS_PER_UM2).sqrt() * 1e3);
+    let smallest = MimCap {
+        w: CC_SIDE_MIN,
+        l: CC_SIDE_MIN,
+    };
+    let largest = MimCap {
+        w: CC_SIDE_MAX,
+        l: CC_SIDE_MAX,
+    };
+    ensure!(
+        side >= CC_SIDE_MIN,
+        "the GBW of {} cannot be met: it needs {} of compensation, below the smallest capacitor of {}",
+        format_quantity(gbw, "Hz"),
+        format_quantity(needed, "F"),
+        format_quantity(smallest.capacitance(), "F")
+    );
+    ensure!(
+        side <= CC_SIDE_MAX,
+        "the GBW of {} cannot be met: it needs {} of compensation, above the largest capacitor of {}",
+        format_quantity(gbw, "Hz"),
+        format_quantity(needed, "F"),
+        format_quantity(largest.capacitance(), "F")
+    );
+    Ok(MimCap { w: side, l: side })
 }
 
 /// Gate area of every device of `cell`, in um2.

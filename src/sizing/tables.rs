@@ -229,14 +229,16 @@ impl Table {
             decimal(longest)
         );
 
-        if let Some(index) = self.length_index(l) {
-            return self.at_length(index, vds_index, gm_id, &query);
-        }
-        let upper = self.lengths.iter().position(|&t| t > l).unwrap();
-        let below = self.at_length(upper - 1, vds_index, gm_id, &query)?;
-        let above = self.at_length(upper, vds_index, gm_id, &query)?;
-        let t = (l / self.lengths[upper - 1]).ln() / (self.lengths[upper] / self.lengths[upper - 1]).ln();
-        Ok(blend(&below, &above, t))
+        let point = if let Some(index) = self.length_index(l) {
+            self.at_length(index, vds_index, gm_id, &query)?
+        } else {
+            let upper = self.lengths.iter().position(|&t| t > l).unwrap();
+            let below = self.at_length(upper - 1, vds_index, gm_id, &query)?;
+            let above = self.at_length(upper, vds_index, gm_id, &query)?;
+            let t = (l / self.lengths[upper - 1]).ln() / (self.lengths[upper] / self.lengths[upper - 1]).ln();
+            blend(&below, &above, t)
+        };
+        finite(point, &query)
     }
 
     /// The figures of a device of tabulated length `l` that carries `id_w` amperes per um at
@@ -265,12 +267,14 @@ impl Table {
         );
         ensure!(id_w >= rows[0].id_w, "{query}: below the density at VGS = 0");
         let above = rows.iter().position(|r| r.id_w >= id_w).unwrap();
-        if above == 0 {
-            return Ok(point_of(&rows[0]));
-        }
-        let (a, b) = (&rows[above - 1], &rows[above]);
-        let t = (id_w / a.id_w).ln() / (b.id_w / a.id_w).ln();
-        Ok(blend(&point_of(a), &point_of(b), t))
+        let point = if above == 0 {
+            point_of(&rows[0])
+        } else {
+            let (a, b) = (&rows[above - 1], &rows[above]);
+            let t = (id_w / a.id_w).ln() / (b.id_w / a.id_w).ln();
+            blend(&point_of(a), &point_of(b), t)
+        };
+        finite(point, &query)
     }
 
     fn vds_index(&self, vds: f64, query: &str) -> Result<usize> {
@@ -318,6 +322,27 @@ impl Table {
         point.gm_id = gm_id;
         Ok(point)
     }
+}
+
+/// Refuses a lookup result with a figure that is not a number, which a degenerate table can
+/// give between two rows.
+fn finite(point: Point, query: &str) -> Result<Point> {
+    let figures = [
+        ("VGS", point.vgs),
+        ("ID/W", point.id_w),
+        ("gm/ID", point.gm_id),
+        ("gds/ID", point.gds_id),
+        ("fT", point.ft),
+        ("VT", point.vt),
+        ("Cgg/W", point.cgg_w),
+    ];
+    for (name, value) in figures {
+        ensure!(
+            value.is_finite(),
+            "{query}: the table gives {name} = {value}, not a number"
+        );
+    }
+    Ok(point)
 }
 
 fn point_of(row: &Row) -> Point {
@@ -554,6 +579,12 @@ pub fn parse_table(path: &Path, text: &str, corner: &Corner, device: Device) -> 
             fields[0],
             fields[1],
             fields[2]
+        );
+        ensure!(
+            values[3] > 0.0 && values[8] > 0.0,
+            "{place}:{line}: id/w {} and cgg/w {} must both be positive, and one is not positive",
+            fields[3],
+            fields[8]
         );
         rows.push(Row {
             l: values[0],
@@ -988,7 +1019,9 @@ fn op_deck(kit: &Kit, corner: &Corner, device: Device, l: f64, vgs: f64, vds: f6
 }
 
 // RESULTS OF THE RUNS
-fn sweep_rows(measures: &Measures, corner: &Corner, l: f64) -> Result<Vec<Row>> {
+/// The rows of one length from a sweep's log: the `low.*` lines at |VDS| = 0.1 V, then the
+/// `half.*` lines at VDD/2.
+pub fn sweep_rows(measures: &Measures, corner: &Corner, l: f64) -> Result<Vec<Row>> {
     let place = measures.folder().display();
     let points = vgs_points(corner.vdd)?;
     let mut rows = Vec::new();

@@ -1,0 +1,222 @@
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+mod common;
+use common::{figures, known_miss, within};
+
+const CORNERS: [&str; 5] = ["tt", "ss_hot", "ff_cold", "sf_cold", "fs_cold"];
+const BAND: f64 = 0.3; // a bench figure against its prediction
+const MARGIN_BAND: f64 = 10.0; // degrees
+
+fn root() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn spec_folder() -> PathBuf {
+    root().join("build/signoff/schmitt/spec")
+}
+
+fn predicted(role: &str) -> BTreeMap<String, f64> {
+    figures(&root().join(format!("build/amp/amp_{role}.predicted")))
+}
+
+/// Splits a line of values.csv, whose fields may be quoted; None for an unclosed quote.
+fn fields(line: &str) -> Option<Vec<String>> {
+    let mut fields = vec![String::new()];
+    let mut quoted = false;
+    for c in line.chars() {
+        match c {
+            '"' => quoted = !quoted,
+            ',' if !quoted => fields.push(String::new()),
+            _ => fields.last_mut().unwrap().push(c),
+        }
+    }
+    (!quoted).then_some(fields)
+}
+
+/// The bench values of the sign-off run, by row and place, from spec/values.csv in `folder`.
+fn bench_values(folder: &Path) -> BTreeMap<(String, String), f64> {
+    let path = folder.join("values.csv");
+    let text = fs::read_to_string(&path).unwrap_or_else(|e| {
+        panic!(
+            "cannot read {}: {e}; `signoff run signoff/schmitt.toml` makes it",
+            path.display()
+        )
+    });
+    let mut lines = text.lines();
+    assert_eq!(
+        lines.next(),
+        Some("row,where,value,unit,netlist"),
+        "{}: header",
+        path.display()
+    );
+    let mut values = BTreeMap::new();
+    for (index, line) in lines.enumerate() {
+        let parsed = fields(line).filter(|f| f.len() == 5).and_then(|f| {
+            let value = f[2].parse::<f64>().ok().filter(|v| v.is_finite())?;
+            Some(((f[0].clone(), f[1].clone()), value))
+        });
+        let (key, value) = parsed.unwrap_or_else(|| panic!("{}:{}: unparsed line '{line}'", path.display(), index + 2));
+        values.insert(key, value);
+    }
+    values
+}
+
+fn bench(values: &BTreeMap<(String, String), f64>, row: &str, place: &str) -> f64 {
+    *values
+        .get(&(row.to_string(), place.to_string()))
+        .unwrap_or_else(|| panic!("no value of {row} at {place} in values.csv"))
+}
+
+/// The corners where `role`'s bench GBW over the predicted one lies outside the band.
+fn gbw_outside(role: &str) -> Vec<String> {
+    let (values, predicted) = (bench_values(&spec_folder()), predicted(role));
+    CORNERS
+        .iter()
+        .map(|c| {
+            (
+                c,
+                bench(&values, &format!("{role}_gbw"), c) / predicted[&format!("{c}.gbw_mhz")],
+            )
+        })
+        .filter(|(_, ratio)| !within(*ratio, BAND))
+        .map(|(c, ratio)| format!("{c} ({ratio:.2})"))
+        .collect()
+}
+
+/// The corners where `role`'s bench phase margin lies more than the band from the predicted one.
+fn margin_outside(role: &str) -> Vec<String> {
+    let (values, predicted) = (bench_values(&spec_folder()), predicted(role));
+    CORNERS
+        .iter()
+        .map(|c| {
+            (
+                c,
+                bench(&values, &format!("{role}_phase_margin"), c) - predicted[&format!("{c}.phase_margin_deg")],
+            )
+        })
+        .filter(|(_, difference)| difference.abs() > MARGIN_BAND)
+        .map(|(c, difference)| format!("{c} ({difference:+.1} deg)"))
+        .collect()
+}
+
+// GBW
+#[test]
+fn a1_gbw_lands_within_30_percent_of_its_bench() {
+    let outside = gbw_outside("a1");
+    assert!(outside.is_empty(), "A1's bench GBW over the prediction: {outside:?}");
+}
+
+#[test]
+#[ignore = "known miss, listed in tests/misses"]
+fn a3_gbw_lands_within_30_percent_of_its_bench() {
+    known_miss(
+        &gbw_outside("a3"),
+        "A3's bench GBW over the prediction lies outside 30% at",
+    );
+}
+
+// PHASE MARGIN
+#[test]
+fn a1_phase_margin_lands_within_10_degrees_of_its_bench() {
+    let outside = margin_outside("a1");
+    assert!(outside.is_empty(), "A1's bench margin less the prediction: {outside:?}");
+}
+
+#[test]
+#[ignore = "known miss, listed in tests/misses"]
+fn a3_phase_margin_lands_within_10_degrees_of_its_bench() {
+    known_miss(
+        &margin_outside("a3"),
+        "A3's bench margin less the prediction lies outside 10 degrees at",
+    );
+}
+
+// OFFSET AND INPUT CAPACITANCE
+#[test]
+fn the_offset_sigma_lands_within_30_percent_of_40_seeds() {
+    let values = bench_values(&spec_folder());
+    for role in ["a1", "a3"] {
+        let seeds = bench(&values, &format!("{role}_offset"), "tt, sigma of 40 samples");
+        let ratio = seeds / predicted(role)["tt.offset_sigma_mv"];
+        assert!(
+            within(ratio, BAND),
+            "{role}: 40 seeds give {ratio:.3} of the predicted sigma"
+        );
+    }
+}
+
+#[test]
+fn a1_input_capacitance_lands_within_30_percent_of_its_bench() {
+    let predicted = predicted("a1");
+    for corner in CORNERS {
+        let path = spec_folder().join("a1").join(corner).join("run.log");
+        let log = fs::read_to_string(&path).unwrap_or_else(|e| panic!("cannot read {}: {e}", path.display()));
+        let lines: Vec<&str> = log.lines().filter_map(|l| l.strip_prefix("input_cgg_ff = ")).collect();
+        let [text] = lines[..] else {
+            panic!("{}: {} lines of input_cgg_ff", path.display(), lines.len())
+        };
+        let measured: f64 = text
+            .trim()
+            .parse()
+            .unwrap_or_else(|_| panic!("{}: '{text}'", path.display()));
+        let ratio = measured / predicted[&format!("{corner}.input_cap_ff")];
+        assert!(
+            within(ratio, BAND),
+            "{corner}: the bench's Cgg is {ratio:.3} of the prediction"
+        );
+    }
+}
+
+// THE VALUES FILE
+fn values_case(name: &str, text: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("raisize-values-{}-{name}", std::process::id()));
+    let _ = fs::remove_dir_all(&folder);
+    fs::create_dir_all(&folder).unwrap();
+    fs::write(folder.join("values.csv"), text).unwrap();
+    folder
+}
+
+const HEADER: &str = "row,where,value,unit,netlist\n";
+
+#[test]
+fn the_values_file_reads_quoted_places() {
+    let text =
+        format!("{HEADER}a1_gbw,tt,5.35616,MHz,schematic\na1_offset,\"tt, sigma of 40 samples\",0.642,mV,schematic\n");
+    let values = bench_values(&values_case("good", &text));
+    assert_eq!(bench(&values, "a1_gbw", "tt"), 5.35616);
+    assert_eq!(bench(&values, "a1_offset", "tt, sigma of 40 samples"), 0.642);
+}
+
+#[test]
+#[should_panic(expected = ":2: unparsed line")]
+fn a_garbled_value_is_refused() {
+    bench_values(&values_case(
+        "garbled",
+        &format!("{HEADER}a1_gbw,tt,5.3.5,MHz,schematic\n"),
+    ));
+}
+
+#[test]
+#[should_panic(expected = ":3: unparsed line")]
+fn a_short_or_open_quoted_line_is_refused() {
+    let text = format!("{HEADER}a1_gbw,tt,5.35,MHz,schematic\na1_offset,\"tt, sigma,0.64,mV,schematic\n");
+    bench_values(&values_case("open_quote", &text));
+}
+
+#[test]
+#[should_panic(expected = ": header")]
+fn a_values_file_of_another_form_is_refused() {
+    bench_values(&values_case("header", "row,value\na1_gbw,5.35\n"));
+}
+
+#[test]
+#[should_panic(expected = "no value of a1_gbw at ss_hot")]
+fn a_missing_corner_is_refused() {
+    let values = bench_values(&values_case(
+        "corner",
+        &format!("{HEADER}a1_gbw,tt,5.35616,MHz,schematic\n"),
+    ));
+    bench(&values, "a1_gbw", "ss_hot");
+}

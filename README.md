@@ -10,7 +10,7 @@ used.
 ## Set-up
 
     make          # builds raisize and writes every view under build/
-    make test     # device tables, cargo tests, then the sign-off
+    make test     # device tables, the sign-off, the GBW probe, then the cargo tests
 
 These two commands are the whole set-up. They need:
 
@@ -21,7 +21,8 @@ These two commands are the whole set-up. They need:
   abstract, the specification's rows on the extracted netlists at every corner, and the planted
   faults.
 
-`.ci/run` installs what is missing and runs `make test` the same way.
+`.ci/run` installs what is missing, runs `make test` the same way, then `make misses`, and prints
+`signoff/pending` and `tests/misses`.
 
 ## Sign-off
 
@@ -41,6 +42,15 @@ that breaks fails the run. Keys starting with `unbuilt:` name cells,
 checks, studies, faults and views that do not exist yet. A row is removed once nothing fails under
 it. The list is empty only when the whole specification is built and met.
 
+## Known misses
+
+`tests/misses` lists the test cases that fail and stay in, each with what it shows and why it
+stays. Each case is a cargo test marked `#[ignore = "known miss, listed in tests/misses"]` that
+fails with a message beginning `known miss:`. `make misses` runs them all and
+`tests/check_misses` judges the run: it fails when a listed case passes (it then comes off the
+list and into the gate), fails some other way, or did not run, and when an ignored case is not
+listed.
+
 ## Commands
 
 | command | what it does |
@@ -53,7 +63,9 @@ it. The list is empty only when the whole specification is built and met.
 view of an earlier run is left beside them. It refuses to start, and changes nothing, when that
 folder holds anything other than `.spice`, `.gds` and `.lef` files.
 
-`make amp` sizes A1 and A3 (`A1_GBW=...` sets A1's GBW), and `make study-gbw` probes A1 in its loop through M3. `make tables` runs the tables command, and `make study-op` the operating-point study of
+`make amp` sizes A1 and A3 (`A1_GBW=...` sets A1's GBW), and `make study-gbw` probes A1 in its loop through M3
+and judges the probe with `tests/gbw_probe.rs` (`make test` runs the probe, and the cargo tests
+judge it). `make tables` runs the tables command, and `make study-op` the operating-point study of
 `doc/operating_point.rst` on top of it. `make edges` writes the cells at the edges of the
 accepted range (1 and 6 bits at 10 uA, 3 bits at 1 uA and 100 uA) under `build/edges/`, and
 `make signoff-edges` signs each off with `signoff/edges/schmitt.toml`; `make test` runs both.
@@ -72,4 +84,4 @@ The Schmitt trigger's cells so far:
 | `benches/` | ngspice testbenches that signoff runs on the extracted netlists |
 | `signoff/` | the sign-off configurations (`schmitt.toml`, and `edges/schmitt.toml` for the edge cells), the rows of the whole block, the copied limits and the pending list |
 | `doc/` | the design review table and reports |
-| `tests/` | cargo tests, their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
+| `tests/` | cargo tests, their inputs (`tests/cases/`), the planted faults (`tests/faults/`) and the known misses (`tests/misses`) |
