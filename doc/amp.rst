@@ -14,9 +14,9 @@ Each run writes ``build/amp/amp_ROLE.spice`` and ``build/amp/amp_ROLE.predicted`
 the hand model at every corner as ``name = value`` lines. ``make amp`` runs both (``A1_GBW``
 sets A1's GBW). The amplifiers are measured on their schematics; their layout comes later.
 
-Every bench figure below comes from ``signoff run signoff/schmitt.toml`` in the CI run of
-2026-12-25 in ``/work/ci15``, on the commit that added this note. The loop-gain figures come from
-``make study-gbw`` on the same tree, outside CI.
+Every bench figure below comes from ``signoff run signoff/schmitt.toml`` in ``.ci/run`` on a
+clean clone of main at 974fb2b (2026-12-25). The loop-gain figures come from ``make study-gbw``
+on the tree of the same commit, outside CI.
 
 Circuit
 -------
@@ -116,7 +116,7 @@ Sizes
 
 The input pair is sized from the offset. The sinks and the mirror add their current mismatch,
 divided by the pair's gm, and the pair takes what is left of the role's limit (0.75 mV for A1,
-1.0 mV for A3). The sinks' gm is read from the tables at |VDS| = 0.1 V, where they sit. Devices
+1.0 mV for A3). The sinks' gm is read from the tables at \|VDS\| = 0.1 V, where they sit. Devices
 this large use the tables' coefficient of the larger measured size (10.62 mV um for
 ``pfet_01v8_lvt``, 5.32 mV um for ``nfet_01v8_lvt``, from the 4/4 um pairs). Where the loads
 take more than half the variance, raisize sizes the pair to the limit alone and the prediction
@@ -278,9 +278,13 @@ A3 (row: 1.0 mV). The hand model predicts 0.746 mV and 0.992 mV, 16% and 3% abov
 offsets of A1 and A3 agree within 0.015 mV at every corner, so X against D stays far inside the
 trip budget's 1 mV.
 
-Each kind of predicted figure is compared once with a second simulation. The GBW is 0.72 to 0.86
-of the prediction for A1, but 1.7 to 2.2 times the prediction for A3, so for A3 the hand model is
-off by about a factor of 2, and the cause is not settled. The compensation current reaches node A
+Each kind of predicted figure is compared with a second simulation by ``tests/predicted.rs``,
+which reads the benches of the sign-off run and the predicted files after ``make test`` has made
+them. The GBW must lie within 30% of the prediction, the phase margin within 10 degrees, the
+offset sigma of 40 seeds within 30%, and A1's input Cgg within 30% at every corner. A1 meets all
+four. The GBW is 0.72 to 0.86 of the prediction for A1, but 1.7 to 2.2 times the prediction for
+A3, so for A3 the hand model is off by about a factor of 2, and the cause is not settled. A3's
+GBW and phase margin are therefore known misses (``tests/misses``). The compensation current reaches node A
 only through the cascode of the output side, whose gm at tt is 20.6 uS in A1 and 10.2 uS in A3, a
 quarter of the pair's 81.8 uS and 41.6 uS, so above gm_c / (2 pi Cc) (1.8 MHz in A1, 0.3 MHz in
 A3) the capacitor may no longer act as an integrator. A three-node model of the output side with
@@ -348,20 +352,24 @@ input capacitance.
 The ratio to the prediction is in parentheses. The design lands within 30% at all three corners
 and the doubled capacitor outside, but the halved capacitor lands inside at ss_hot (1.19) and
 fs_cold (1.30, below 1.3 by 0.005), because the prediction sits about 20% high and the crossover
-rises by only 1.6 times when the capacitor is halved. ``make study-gbw`` therefore fails, and the
-study stays open on the pending list (``unbuilt:study:gbw``). A first form of the hand model that
+rises by only 1.6 times when the capacitor is halved. ``tests/gbw_probe.rs`` judges the runs.
+``make test`` runs the probe and the tests, so CI holds the design and the doubled capacitor, and
+the halved capacitor is a known miss (``tests/misses``). ``make study-gbw`` runs the probe and all
+its tests, and fails on that miss. The study stays open on the pending list
+(``unbuilt:study:gbw``), because the fourth plan reads A1's GBW a decade below the crossover. A first form of the hand model that
 delayed half of the gm by the mirror's pole put the probe at 1.17 to 1.21 times the prediction,
 and the doubled capacitor then landed inside instead.
 
 Attempts
 --------
 
-The benches of three designs on their schematics, each run on all five corners. The first
-comes from the CI run in ``/work/ci11`` (commit 25cbdc1) and the third from ``/work/ci15``. The
-second, and the other trials named in this note (the Miller capacitor, the copy tied to DC, the
-subtracted copy and A1 asked for 20 MHz), come from ``signoff sim --schematic`` on uncommitted
-copies of the generator in a scratch clone, whose netlists are not kept. The sink current of the
-first two was taken with 100 mV of overdrive, before the bench moved to 200 mV:
+The table gives the benches of three designs on their schematics, each at all five corners.
+The first design's figures come from ``.ci/run`` on a clean clone of main at 25cbdc1
+(2026-12-25), and the third's from the run at 974fb2b named above. The second design and the
+other trials named in this note (the Miller capacitor, the copy tied to DC, the subtracted copy
+and A1 asked for 20 MHz) were run with ``signoff sim --schematic`` on uncommitted copies of the
+generator, and their netlists are not kept. The sink current of the first two designs was taken
+with 100 mV of overdrive, before the bench moved to 200 mV.
 
 .. list-table::
    :header-rows: 1

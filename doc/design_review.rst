@@ -44,9 +44,11 @@ means that the part the finding concerns does not exist; that part has its row o
      - The loop is budgeted with its second-order transfer function, in which A1's delay is at
        least R3 C_X, and R3, the input pair area and A1's unity-gain frequency are settled
        together on the schematic. A2 is a cascade of low-gain wideband stages.
-     - ``make study-gbw`` (outside CI) probes A1 in its loop through M3 and C_X at tt, ss_hot
-       and fs_cold, and the rows ``a1_gbw`` and ``a1_phase_margin`` hold A1 on its schematic in
-       ``signoff run signoff/schmitt.toml`` (``doc/amp.rst``). The folded A1 reaches only 4.3 MHz
+     - ``make study-gbw`` (on the tree of 974fb2b, 2026-12-25) probes A1 in its loop through M3
+       and C_X at tt, ss_hot and fs_cold. Since 5d374ab ``make test`` runs the probe and
+       ``tests/gbw_probe.rs`` holds its design and doubled copies in CI. The rows ``a1_gbw`` and ``a1_phase_margin``
+       hold A1 on its schematic in ``signoff run signoff/schmitt.toml``, as run by ``.ci/run`` on
+       a clean clone of main at 974fb2b (``doc/amp.rst``). The folded A1 reaches only 4.3 MHz
        to 6.4 MHz, so the loop is slow rather than underdamped (54 to 55 degrees in the loop),
        and ``a1_gbw`` is open. A1's own input puts about 1 pF on X, so the loop's feedback pole
        is at 13 MHz to 18 MHz rather than 49 MHz. A2 is not built yet (``unbuilt:cell:a2``,
@@ -177,9 +179,9 @@ was simulated on that cell.
 Review of the divider landing
 -----------------------------
 
-The review of the divider landing raised R12 to R20, and a review of the third plan R21 to R25.
-The first table covers the findings on the operating point, and the second those on the divider
-cell. R21 to R25 are not in a table yet; the parts that they concern are on the pending list.
+The review of the divider landing raised R12 to R21. The first table covers the findings on the
+operating point, and the second those on the divider cell. R21, the guard-ring finding, is in the
+table of the next section with the findings of the third plan.
 
 .. list-table::
    :header-rows: 1
@@ -205,9 +207,10 @@ cell. R21 to R25 are not in a table yet; the parts that they concern are on the 
      - ``make study-op`` (figures ``m3.*``). The trade-off in ``doc/operating_point.rst``
        (figures ``tradeoff.*``) shows that with this R3 the opening row is still at risk, from
        the divider's capacitance at X. The servo and M3 cells are not built yet
-       (``unbuilt:cell:m3``). ``make study-gbw`` measures R3 at zero VDS through the study's
-       ideal servo at tt, ss_hot and fs_cold (4.97, 5.98 and 4.59 kOhm) with A1 in place, and
-       the offset rows of A1 and A3 hold their part of the budget (``doc/amp.rst``).
+       (``unbuilt:cell:m3``). ``make study-gbw`` on the tree of 974fb2b measures R3 at zero VDS
+       through the study's ideal servo at tt, ss_hot and fs_cold (4.97, 5.98 and 4.59 kOhm)
+       with A1 in place. The offset rows of A1 and A3 hold their part of the budget in
+       ``.ci/run`` at 974fb2b (``doc/amp.rst``).
    * - R14, 8 kOhm cannot carry IREF at the cold corners
      - high
      - R3 of 5 kOhm. M3 of 4.8/1 um carries at least 16.9 uA with Y at VDD (sf_cold and fs_cold),
@@ -215,8 +218,8 @@ cell. R21 to R25 are not in a table yet; the parts that they concern are on the 
      - ``make study-op`` (figures ``m3.current_y_at_vdd_ua`` and ``m3.y_rest_beta_mv``).
 
 The findings on the divider cell were repaired in the cell described in ``doc/mocd.rst``. Each
-figure below comes from ``.ci/run`` on a clean clone of main (2026-12-25, folder ``/work/ci8``)
-unless another run is named.
+figure below comes from ``.ci/run`` on a clean clone of main at 9f302c6 (2026-12-25) unless
+another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -238,7 +241,8 @@ unless another run is named.
        X against D is Vos1 less Vos3: the rows ``a1_offset`` and ``a3_offset`` (sigma of 40
        seeds at tt, 0.642 mV and 0.959 mV) and ``a1_systematic_offset`` and
        ``a3_systematic_offset`` (0.14 mV to 0.28 mV each, agreeing within 0.015 mV at every
-       corner), all met on the schematics (``doc/amp.rst``).
+       corner), all met on the schematics in ``.ci/run`` on a clean clone of main at 974fb2b
+       (2026-12-25), as ``doc/amp.rst`` gives them.
    * - R16, enabling a ladder by its gates kicks X
      - high
      - Every ladder gate is at VDD, and the enable acts on the bit switches and the terminating
@@ -275,3 +279,200 @@ unless another run is named.
      - ``a_new_bit_count_leaves_only_its_own_views``,
        ``a_folder_in_place_of_a_view_is_refused_and_nothing_changes`` and
        ``a_refused_value_leaves_the_earlier_views`` in ``tests/cli.rs``.
+
+Guard rings and the review of the third plan
+--------------------------------------------
+
+R21 is the last finding of the divider landing, and the review of the third plan raised R22 to
+R25. Each concerns a part that is not built yet, such as the guard-ring check, A2, the servo of
+the constant R3 or the references and their servos, and all five are open. Where the
+operating-point study already measures part of a finding with ideal amplifiers, the table says
+what it shows. That study is ``make study-op`` of 2026-12-25, as ``doc/operating_point.rst``
+gives it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 44 42
+
+   * - Finding
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R21, a guard ring can lose a side unseen
+     - medium
+     - The project's guard-ring check reads the GDS and confirms a closed p-tap ring, with its
+       cuts, around M3 and around the divider row. Its tests include a ring side removed
+       together with its cuts, a layout that DRC and LVS both pass. The check comes with the M3
+       layout.
+     - Open. The layout work of the bias cells brings the check with its tests, and CI then runs
+       it on each layout that it builds. The pending row is ``unbuilt:check:guard_ring``. The
+       ring of ``mocd3`` passes DRC and LVS in ``.ci/run`` at 9f302c6, and by this finding those
+       two checks cannot see a side removed with its cuts.
+   * - R22, A2's input capacitance at Y breaks A1 or the budgets
+     - high
+     - C_Y is a line of the budget. The third plan gave A2's Y-side device about 250 um2 and C_Y
+       about 0.3 pF. After R27 the fourth plan takes 380 um2 and 0.6 pF, and A1's bench load at
+       Y is at least what Y carries in the block.
+     - Open. The A2 work measures A2's input capacitance at Y at every corner, and A1's rows are
+       then rerun with it. Until then the composite A1 work loads Y with 0.6 pF. The pending
+       rows are ``unbuilt:amp``, ``unbuilt:cell:a2`` and ``schmitt:spec:opening_error``. The
+       landed A1 benches and ``make study-gbw`` load Y with 300 fF (``.ci/run`` and the study on
+       the tree of 974fb2b, ``doc/amp.rst``), half of the fourth plan's figure.
+   * - R23, the beta reference was still a plain mirror
+     - high
+     - The pin current runs straight through the alpha replica. The beta replica is drained by a
+       second copy of the alpha replica and sink on the alpha gate, and a servo sets the PMOS
+       source so that this copy sits at the potential of X (of X_F in the fourth plan). The
+       stack feed comes from a branch that the pin current forces.
+     - Open. The bias-circuit work builds both references with their servos and a bench of the
+       alpha sink and the beta source at code 7 at every corner, held to 0.15 LSB. The pending
+       rows are ``unbuilt:cell:schmitt3`` and ``schmitt:spec:trip_error``. ``make study-op``
+       shows the alpha side with an ideal servo. The VDS-matched sink is within 0.0009 LSB at
+       every corner, against -0.52 LSB to -1.06 LSB for a plain mirror. The beta scheme of the
+       fix has not been simulated in this project.
+   * - R24, the constant-R3 servo had no amplifier current and no offset budget
+     - high
+     - The servo amplifier is two-stage or folded with 1.5 uA, and its input pair sits in its own
+       well at about 2 mV of sigma or less (150 um2 a device after R27). Its offset is carried
+       in the R3 window. The replica and resistor currents return into D, at A3's sense point
+       in the fourth plan.
+     - Open. The bias-circuit work builds the m3 cell with its two-stage servo amplifier, its
+       start-up path and its offset under 40 seeds, and a project row holds R3 at every corner.
+       The pending row is ``unbuilt:cell:m3``. With an ideal servo amplifier ``make study-op``
+       gives R3 of 4.17 kOhm to 6.00 kOhm with M3's gate at least 123.9 mV inside
+       VDD - 0.1 V, and 1.1% of R3 per mV of servo offset at the smallest replica drop (90.5 mV
+       at ff_cold). It does not show what a real servo amplifier can reach.
+   * - R25, the reference servos were missing from the offset budget
+     - high
+     - Each reference servo has its own line in the offset budget, with a folded input pair of
+       1.5 mV or less (about 100 um2 a device, 150 um2 after R27). ``centre_shift_corners`` is
+       named with the opening row as the tightest figure of the block.
+     - Open. The bias-circuit work sizes the servo pairs by the hand model with their loads and
+       gives their offset under 40 seeds beside it. The pending rows are
+       ``schmitt:spec:centre_shift``, ``schmitt:spec:centre_shift_corners`` and
+       ``unbuilt:study:offset``. ``make study-op`` measured the VDS-matched alpha sink at 0.03%
+       to 0.27% of IREF per mV of servo offset, below the 0.3% to 0.45% of the finding. The
+       sink's mismatch was left out of that study.
+
+Review of the fourth plan
+-------------------------
+
+The review of the fourth plan raised R26 to R30. One reviewer read the plan with the
+specification, the earlier records and the notes of the landed parts, and ran small decks on
+the landed A3, the ``mocd3`` schematic and M3 at its operating-point gates. R31 did not come
+from the reviewer. It came from a loop-opening study made at that review, which ran the landed
+A1, M3 at its servo's operating point, the extracted ``mocd3`` and an ideal comparator at tt and
+ss_hot. The same study then checked the fixes of R29 and R31 with an ideal A1 whose output swing
+was limited. Their decks are not in this repository, and the table does not count their figures
+as runs of this project.
+
+All six findings of this round are open. The table names the work that will build each fix by
+what it builds, and the rows of ``signoff/pending`` that stand for it until then. Where a landed
+run already measures part of a finding, the table names the run and what it shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 44 42
+
+   * - Finding
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R26, D steps at every output edge and the loop chatters
+     - high
+     - D carries a MOS capacitor of about 10 pF, which A3 uses as its dominant pole. The step
+       then moves D by about 1 mV per ns of A3's response, against a chatter threshold near
+       110 mV, and A3 brings D back within 0.3 mV before the next edge. The benches count the
+       crossings at a = b = 0, 3, 6 and 7 at every corner, and a project row holds D's
+       recovery.
+     - Open. The dump-node work builds D's MOS capacitor, A3 on X_F, the edge bench that counts
+       crossings at those codes and the project row for D's recovery. The pending rows are
+       ``schmitt:spec:trip_crossings``, ``schmitt:spec:delay_crossings`` and
+       ``unbuilt:cell:schmitt3``, and the row for D's recovery is not written yet. No project
+       run has measured D at an edge. The reviewer's deck used the landed A3, whose GBW is
+       1.98 MHz to 2.78 MHz with 1 pF at D (``.ci/run`` at 974fb2b, ``doc/amp.rst``). The
+       divider note agrees that code 7 is blind to dump. Its split does not move with sum 2 mV
+       off dump (``.ci/run`` at 9f302c6, ``doc/mocd.rst``). The loop study that checked
+       R29 and R31 held D ideal and does not bear on R26.
+   * - R27, the offset budget understated its own pairs
+     - high
+     - Every pair is sized by the hand model with its loads, for 0.83 uA at 3 sigma at 250 uS.
+       The aux of A1 takes 1,700 um2 a device, A2's Y-side device 380 um2 and each servo
+       150 um2. C_Y stays 0.6 pF.
+     - Open. The composite A1 work sizes the aux pair, the A2 work the Y-side pair and the
+       bias-circuit work the servo pairs, each with its 40-seed sigma beside the hand model.
+       The pending rows are ``schmitt:spec:centre_shift``,
+       ``schmitt:spec:centre_shift_corners``, ``unbuilt:cell:a1``, ``unbuilt:amp``,
+       ``unbuilt:cell:a2`` and ``unbuilt:study:offset``. The only landed pairs are those of the
+       first A1 and A3. Under 40 seeds at tt they gave 0.642 mV and 0.959 mV of sigma, against
+       0.746 mV and 0.992 mV from the hand model with its loads (``.ci/run`` at 974fb2b,
+       ``doc/amp.rst``). That bears on the method and not on the new pairs.
+   * - R28, the loop's stability rule dropped a pole
+     - high
+     - The Miller zero of the main amplifier is nulled, the loop is budgeted on its three poles,
+       and C_X comes down to 450 fF with ladder units of about 2.5 um2. A project row asks
+       40 degrees inside the loop at every corner. ``a1_gbw`` stays at 49 MHz. After a
+       feasibility study at the review, the budget takes A1 at 29 MHz at ss_hot (5.5 ns) and A2
+       at 4.5 ns, for an epsilon of 4.2% at ss_hot.
+     - Open. The light-summing-node work shrinks the divider units and builds the epsilon study.
+       The composite A1 work adds the row ``a1_loop_phase_margin`` and reruns
+       ``make study-gbw`` on the composite. The pending rows are ``schmitt:spec:a1_gbw``,
+       ``schmitt:spec:a1_gbw/schematic``, ``schmitt:spec:opening_error``,
+       ``unbuilt:study:epsilon``, ``unbuilt:study:gbw`` and ``unbuilt:fault:cc_quadrupled``.
+       The landed figures show the load that the fix takes away but not the three-pole loop.
+       ``make study-op`` puts 832 fF on X from the extracted divider at ss_hot
+       (``doc/operating_point.rst``). ``make study-gbw`` on the tree of 974fb2b has the first A1
+       in its loop at 4.3 MHz to 5.6 MHz and 53.8 to 55.1 degrees (``doc/amp.rst``), a loop far
+       slower than the 29 MHz to 49 MHz of the finding.
+   * - R29, the aux integrator settles on the clipped mean of X
+     - high
+     - A clamp from Y to X keeps A1 in its range to 2.5 IREF. It is a diode-connected
+       ``nfet_01v8_lvt`` of about 2/1 um, off below about 0.3 V. A study runs the 1 MHz sine at
+       sf_cold and fs_cold with the aux's capacitor scaled down until its loop settles, and
+       holds the trips within 0.05 LSB of the slow-ramp ones. The next lever is to freeze the
+       aux near a rail.
+     - Open. The composite A1 work builds the aux, the clamp and the study of the aux under a
+       signal, and the epsilon study reports A1's swing at the sine peaks. The pending rows are
+       ``unbuilt:cell:a1``, ``unbuilt:study:epsilon``, ``schmitt:spec:opening_error`` and
+       ``schmitt:spec:trip_error``. The study of the aux under a signal has no row on the
+       pending list yet. One landed figure shows the cause. ``make study-op`` gives M3
+       16.9 uA (fs_cold) to 21.9 uA (ss_hot) into X with Y at VDD, against the sine's 22 uA
+       (``doc/operating_point.rst``).
+   * - R30, the sum-against-dump line ignored its own measurement
+     - medium
+     - The budget line is 0.06 LSB for 0.3 mV of systematic X_F - D. A3 follows X_F and senses D
+       at the dump port, and the servo currents return at that point. A project row holds
+       X_F - D at rest at every corner.
+     - Open. The dump-node work moves A3 onto X_F with its Kelvin sense, adds the X_F - D row
+       and forces X_F - D to +0.3 mV and -0.3 mV at code 2 at tt and ff_cold. The bias-circuit
+       work returns the servo currents at the sense point. The pending rows are
+       ``schmitt:spec:trip_error``, ``schmitt:spec:a3_systematic_offset`` and
+       ``unbuilt:cell:schmitt3``. The finding rests on a landed measurement. The divider note
+       gives 0.11 LSB per mV at tt and 0.19 LSB per mV at ff_cold, both at code 2 (``.ci/run``
+       at 9f302c6, ``doc/mocd.rst``), and no row holds those bench figures yet (R15). The landed
+       A3 has 0.148 mV to 0.269 mV of offset without mismatch (``.ci/run`` at 974fb2b,
+       ``doc/amp.rst``), but it follows VBIAS and is not the A3 of the fix.
+   * - R31, A1's output floor leaves the loop open in the beta state
+     - high
+     - A1 holds X for IDIFF up to 2.5 IREF both ways. Upward the clamp of R29 takes the current,
+       and downward A1's output sinks 25 uA with 50 mV to spare below the Y that M3 then needs.
+       VBIAS_MIN becomes X - Y at 25 uA plus 50 mV (about 150 mV to 165 mV), and the stack is
+       re-sized to raise VBIAS by about 40 mV. A project row holds X within 5 mV of VBIAS with
+       25 uA into and out of X at every corner.
+     - Open. The composite A1 work builds an output that sinks 25 uA down to that Y and a DC
+       range bench at 25 uA into and out of X. The bias-circuit work re-sizes the stack and adds
+       the rows for VBIAS in its window and for X within 5 mV of VBIAS. The pending rows are
+       ``unbuilt:cell:a1``, ``unbuilt:cell:vbias``, ``schmitt:spec:a1_sink_current``,
+       ``schmitt:spec:trip_crossings`` and ``schmitt:spec:opening_error``. The landed VBIAS
+       shows the shortfall. ``make study-op`` gives 137.0 mV at fs_cold and 154.2 mV at sf_cold
+       (``doc/operating_point.rst``), at or below the new VBIAS_MIN, and that note's margin of
+       41.0 mV is taken against the third plan's VBIAS_MIN. A1's landed sink current (27.7 uA
+       to 31.7 uA with Y held at 0.1 V, ``doc/amp.rst``) is taken outside the loop with 200 mV
+       of overdrive and does not bear on the floor in the loop.
+
+The reviewer also found A2's 20 uA short for a folded first stage with a 1 ns cascade, and the
+tail of the nulling pair in no line of the current budget. The plan now gives A2 22 uA and
+counts the tail in A1's current, and ``schmitt:spec:supply_current`` holds the total once the
+block exists. The review did not check the area in detail, the aux at power-up or the planted
+faults beyond reading them. Those stay with ``schmitt:spec:area``, the start-up bench of the
+bias-circuit work, ``unbuilt:fault:m3_half_width`` and ``unbuilt:fault:cc_quadrupled``.

@@ -92,7 +92,7 @@ Measured figures
 ----------------
 
 The figures below come from ``signoff run signoff/schmitt.toml`` in ``.ci/run`` on a clean clone
-of main (2026-12-25, folder ``/work/ci8``), on the netlist that Magic extracts with wiring
+of main at 9f302c6 (2026-12-25), on the netlist that Magic extracts with wiring
 resistance (``parasitics = "rc"``). The divider bench (``benches/divider.sp``) sinks 10 uA from
 ain with the beta ladder off, then feeds 10 uA into bin with the alpha ladder off, with sum and
 dump held at 0.15 V, and prints the division error of all eight codes of each ladder. It repeats
@@ -263,3 +263,39 @@ branch's unit device 20% wider. In the CI run its extracted cell fails ``divider
 corner, with 0.177 LSB (ss_hot) to 0.190 LSB (fs_cold). Taken as resistors, the wider leg takes
 0.522 of the current instead of 0.5, which gives -0.17 LSB at code 3. ``mocd_switch_short`` is
 caught by LVS and ``metal_spacing_cut`` by DRC (m1.2).
+
+Layout mutations that pass DRC and LVS
+--------------------------------------
+
+A random draw of 16 layout mutations of ``mocd3`` at review (seed 20261226) had three survivors,
+which DRC and LVS both passed. Their review shapes were not kept, so we drew three cases of the
+same kinds on the present cell (``tests/cases/layout/``). ``tests/layout_mutations.rs`` applies
+each to a copy of the GDS and runs ``signoff run signoff/mutants/mocd3.toml -D mutant=NAME --only
+drc,lvs`` on it. All three pass both checks, so each test fails and stays on the list of known
+misses (``tests/misses``). The test ``the_cases_fit_the_layout`` fails CI as soon as a case no
+longer finds its shape in the generated cell.
+
+We judge all three harmless. The figures below come from ``--only pex`` runs of the same
+configuration at 28f074b (2026-12-25), against the extracted cell of ``signoff run
+signoff/schmitt.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Case
+     - Change
+     - Effect
+   * - ``mcon_removed``
+     - One of the 11 mcons between XA_W2S's drain strip (net a_l2) and its met1 strap is
+       removed.
+     - 10 cuts remain, and the a_l2 wiring rises from 95.90 ohm to 96.08 ohm, under 1 uV at
+       IREF/2.
+   * - ``li1_shift_a``
+     - XA_U2's drain strip (ain) is moved 65 nm toward the sum strip.
+     - The gap falls from 400 nm to 335 nm (li.3 asks 170 nm), every contact stays enclosed, and
+       ain to sum coupling rises from 0.915 fF to 0.945 fF.
+   * - ``li1_shift_b``
+     - XB_W2S's source strip (sum) is moved 70 nm toward the bin strip.
+     - The gap falls to 330 nm, and bin to sum coupling rises from 0.915 fF to 0.949 fF, so the
+       two ladders differ by about 0.03 fF.
