@@ -35,8 +35,9 @@ fn fields(line: &str) -> Option<Vec<String>> {
     (!quoted).then_some(fields)
 }
 
-/// The bench values of the sign-off run, by row and place, from spec/values.csv in `folder`.
-fn bench_values(folder: &Path) -> BTreeMap<(String, String), f64> {
+/// The bench values of the sign-off run, by row and place, from spec/values.csv in `folder`. A
+/// row with several values a place (every code, every seed) keeps them all.
+fn bench_values(folder: &Path) -> BTreeMap<(String, String), Vec<f64>> {
     let path = folder.join("values.csv");
     let text = fs::read_to_string(&path).unwrap_or_else(|e| {
         panic!(
@@ -58,15 +59,18 @@ fn bench_values(folder: &Path) -> BTreeMap<(String, String), f64> {
             Some(((f[0].clone(), f[1].clone()), value))
         });
         let (key, value) = parsed.unwrap_or_else(|| panic!("{}:{}: unparsed line '{line}'", path.display(), index + 2));
-        values.insert(key, value);
+        values.entry(key).or_insert_with(Vec::new).push(value);
     }
     values
 }
 
-fn bench(values: &BTreeMap<(String, String), f64>, row: &str, place: &str) -> f64 {
-    *values
-        .get(&(row.to_string(), place.to_string()))
-        .unwrap_or_else(|| panic!("no value of {row} at {place} in values.csv"))
+/// The one value of `row` at `place`.
+fn bench(values: &BTreeMap<(String, String), Vec<f64>>, row: &str, place: &str) -> f64 {
+    match values.get(&(row.to_string(), place.to_string())).map(Vec::as_slice) {
+        Some([value]) => *value,
+        Some(many) => panic!("{} values of {row} at {place} in values.csv, not one", many.len()),
+        None => panic!("no value of {row} at {place} in values.csv"),
+    }
 }
 
 /// The corners where `role`'s bench GBW over the predicted one lies outside the band.
@@ -219,4 +223,11 @@ fn a_missing_corner_is_refused() {
         &format!("{HEADER}a1_gbw,tt,5.35616,MHz,schematic\n"),
     ));
     bench(&values, "a1_gbw", "ss_hot");
+}
+
+#[test]
+#[should_panic(expected = "2 values of a1_gbw at tt in values.csv, not one")]
+fn a_row_with_two_values_at_a_place_is_refused() {
+    let text = format!("{HEADER}a1_gbw,tt,5.35616,MHz,schematic\na1_gbw,tt,5.1,MHz,layout\n");
+    bench(&bench_values(&values_case("twice", &text)), "a1_gbw", "tt");
 }

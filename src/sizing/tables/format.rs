@@ -311,7 +311,7 @@ pub fn parse_table(path: &Path, text: &str, corner: &Corner, device: Device) -> 
         );
         ensure!(
             values[3] > 0.0 && values[8] > 0.0,
-            "{place}:{line}: id/w {} and cgg/w {} must both be positive, and one is not positive",
+            "{place}:{line}: id/w {} or cgg/w {} is not positive",
             fields[3],
             fields[8]
         );
