@@ -17,34 +17,6 @@ pub const TABLE_COLUMNS: &str =
     "l [um],vds [V],vgs [V],id/w [A/um],gm/id [1/V],gds/id [1/V],ft [Hz],vt [V],cgg/w [F/um]";
 pub const MISMATCH_COLUMNS: &str =
     "device,w [um],l [um],pairs,sigma dvt [mV],a_vt [mV um],sigma dvgs [mV],a_vgs [mV um]";
-const TABLE_KEYS: [&str; 14] = [
-    "generator",
-    "device",
-    "corner",
-    "process",
-    "vdd [V]",
-    "temp [C]",
-    "res",
-    "cap",
-    "w [um]",
-    "nf",
-    "lengths [um]",
-    "vds [V]",
-    "vgs [V]",
-    "magnitudes",
-];
-const MISMATCH_KEYS: [&str; 10] = [
-    "generator",
-    "corner",
-    "process",
-    "vdd [V]",
-    "temp [C]",
-    "res",
-    "cap",
-    "seed",
-    "bias",
-    "a_vt",
-];
 const MAGNITUDES: &str =
     "vgs, vds, id and vt are magnitudes, the pfet being swept with source and bulk at 0 and gate and drain negative";
 const BIAS: &str = "diode-connected pairs at 1 uA per square, bulk at source";
@@ -161,6 +133,10 @@ fn preamble(header: &[(&str, String)], columns: &str) -> String {
     text + columns + "\n"
 }
 
+fn keys<'a>(header: &[(&'a str, String)]) -> Vec<&'a str> {
+    header.iter().map(|(key, _)| *key).collect()
+}
+
 /// Splits a table file into its header values, checked against `keys`, and its rows of fields.
 fn read_layout<'a>(path: &Path, text: &'a str, keys: &[&str], columns: &str) -> Result<Layout<'a>> {
     let place = path.display();
@@ -252,10 +228,10 @@ pub fn load(path: &Path, corner: &Corner, device: Device) -> Result<Table> {
 
 pub fn parse_table(path: &Path, text: &str, corner: &Corner, device: Device) -> Result<Table> {
     let place = path.display();
-    let layout = read_layout(path, text, &TABLE_KEYS, TABLE_COLUMNS)?;
 
     // HEADER
     let expected = table_header(corner, device, WIDTH, &LENGTHS);
+    let layout = read_layout(path, text, &keys(&expected), TABLE_COLUMNS)?;
     let mut width = 0.0;
     let mut lengths = Vec::new();
     for ((key, wanted), &(line, found)) in expected.iter().zip(&layout.header) {
@@ -352,8 +328,9 @@ pub fn load_mismatch(path: &Path, corner: &Corner) -> Result<Mismatch> {
 
 pub fn parse_mismatch(path: &Path, text: &str, corner: &Corner) -> Result<Mismatch> {
     let place = path.display();
-    let layout = read_layout(path, text, &MISMATCH_KEYS, MISMATCH_COLUMNS)?;
-    for ((key, wanted), &(line, found)) in mismatch_header(corner).iter().zip(&layout.header) {
+    let expected = mismatch_header(corner);
+    let layout = read_layout(path, text, &keys(&expected), MISMATCH_COLUMNS)?;
+    for ((key, wanted), &(line, found)) in expected.iter().zip(&layout.header) {
         check_header_line(path, line, key, found, corner, wanted)?;
     }
 
