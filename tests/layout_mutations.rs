@@ -8,7 +8,7 @@ use anyhow::{bail, ensure, Context, Result};
 use gds21::{GdsElement, GdsLibrary, GdsPoint};
 
 use raisize::blocks::divider::DividerPair;
-use raisize::write::gds;
+use raisize::write::{gds, microns};
 
 const CASES: &str = "tests/cases/layout";
 const BUILT: &str = "build/schmitt";
@@ -123,11 +123,6 @@ fn micrometres(text: &str) -> Result<i32> {
     Ok(if negative { -nm } else { nm })
 }
 
-fn um(nm: i32) -> String {
-    let sign = if nm < 0 { "-" } else { "" };
-    format!("{sign}{}.{:03}", nm.abs() / 1000, nm.abs() % 1000)
-}
-
 /// True where `xy` is the closed outline of the rectangle from `lower` to `upper`, in any
 /// order of its corners.
 fn is_rectangle(xy: &[GdsPoint], lower: (i32, i32), upper: (i32, i32)) -> bool {
@@ -179,10 +174,10 @@ fn apply(library: &mut GdsLibrary, case: &Case) -> Result<()> {
             "{}/{} box {} {} {} {}",
             change.layer,
             change.datatype,
-            um(change.lower.0),
-            um(change.lower.1),
-            um(change.upper.0),
-            um(change.upper.1)
+            microns(change.lower.0.into()),
+            microns(change.lower.1.into()),
+            microns(change.upper.0.into()),
+            microns(change.upper.1.into())
         );
         let index = match found.as_slice() {
             [index] => *index,
@@ -365,11 +360,11 @@ fn a_shape_not_in_the_layout_is_refused() {
     let missing = [
         (
             "cell mocd3\nlayer 67/20 box 6.715 3.885 7.040 8.080 move 0.065 0\n",
-            "mocd3: line 2: no 67/20 box 6.715 3.885 7.040 8.080 in the layout",
+            "mocd3: line 2: no 67/20 box 6.715 3.885 7.04 8.08 in the layout",
         ),
         (
             "cell mocd3\nlayer 67/44 box 6.710 3.885 7.040 8.080 remove\n",
-            "mocd3: line 2: no 67/44 box 6.710 3.885 7.040 8.080 in the layout",
+            "mocd3: line 2: no 67/44 box 6.71 3.885 7.04 8.08 in the layout",
         ),
         (
             "cell mocd4\nlayer 67/20 box 6.710 3.885 7.040 8.080 remove\n",

@@ -73,36 +73,36 @@ fn bench(values: &BTreeMap<(String, String), Vec<f64>>, row: &str, place: &str) 
     }
 }
 
-/// The corners where `role`'s bench GBW over the predicted one lies outside the band.
-fn gbw_outside(role: &str) -> Vec<String> {
+/// The corners where `judge` of `role`'s bench figure (row ROLE_ROW) and its prediction
+/// (CORNER.FIGURE) gives a miss, each with the miss as `judge` words it.
+fn corners_outside(role: &str, row: &str, figure: &str, judge: impl Fn(f64, f64) -> Option<String>) -> Vec<String> {
     let (values, predicted) = (bench_values(&spec_folder()), predicted(role));
     CORNERS
         .iter()
-        .map(|c| {
-            (
-                c,
-                bench(&values, &format!("{role}_gbw"), c) / predicted[&format!("{c}.gbw_mhz")],
-            )
+        .filter_map(|c| {
+            let miss = judge(
+                bench(&values, &format!("{role}_{row}"), c),
+                predicted[&format!("{c}.{figure}")],
+            );
+            miss.map(|words| format!("{c} ({words})"))
         })
-        .filter(|(_, ratio)| !within(*ratio, BAND))
-        .map(|(c, ratio)| format!("{c} ({ratio:.2})"))
         .collect()
+}
+
+/// The corners where `role`'s bench GBW over the predicted one lies outside the band.
+fn gbw_outside(role: &str) -> Vec<String> {
+    corners_outside(role, "gbw", "gbw_mhz", |bench, predicted| {
+        let ratio = bench / predicted;
+        (!within(ratio, BAND)).then(|| format!("{ratio:.2}"))
+    })
 }
 
 /// The corners where `role`'s bench phase margin lies more than the band from the predicted one.
 fn margin_outside(role: &str) -> Vec<String> {
-    let (values, predicted) = (bench_values(&spec_folder()), predicted(role));
-    CORNERS
-        .iter()
-        .map(|c| {
-            (
-                c,
-                bench(&values, &format!("{role}_phase_margin"), c) - predicted[&format!("{c}.phase_margin_deg")],
-            )
-        })
-        .filter(|(_, difference)| difference.abs() > MARGIN_BAND)
-        .map(|(c, difference)| format!("{c} ({difference:+.1} deg)"))
-        .collect()
+    corners_outside(role, "phase_margin", "phase_margin_deg", |bench, predicted| {
+        let difference = bench - predicted;
+        (difference.abs() > MARGIN_BAND).then(|| format!("{difference:+.1} deg"))
+    })
 }
 
 // GBW
