@@ -4,7 +4,7 @@ IREF ?= 10u
 BITS ?= 3
 
 .PHONY: all tool layout edges tables amp test misses signoff signoff-edges clean study-charge study-op study-gbw \
-	study-gbw-runs
+	study-gbw-runs study-divider-unit study-epsilon
 
 all: layout
 
@@ -33,12 +33,13 @@ amp: tool
 	$(RAISIZE) amp --role a1 --gbw $(A1_GBW) --cl 300f --pm 60
 	$(RAISIZE) amp --role a3 --gbw 1MHz --cl 1p --pm 60
 
-# The cargo tests come last, because some compare the predictions with the sign-off's benches
-# and with the GBW probe.
+# The cargo tests come last, because some compare the predictions with the sign-off's benches,
+# the GBW probe and the epsilon study.
 test: layout edges tables amp
 	signoff run signoff/schmitt.toml
 	$(MAKE) signoff-edges
 	$(MAKE) study-gbw-runs
+	$(MAKE) study-epsilon
 	$(CARGO) test --release --locked
 
 # The known misses of tests/misses: every listed case must still fail with its own message.
@@ -116,3 +117,20 @@ study-gbw-runs: amp
 
 study-gbw: study-gbw-runs
 	$(CARGO) test --release --locked --test gbw_probe -- --include-ignored
+
+# The divider's unit device over seven lengths at W/L = 2: C at sum, the division error under
+# mismatch and the cell's area (doc/mocd.rst).
+study-divider-unit: tool
+	benches/study/divider_unit
+
+# The A1 loop alone under a sine, with the divider of the old and of the chosen unit, each as
+# LABEL:LENGTH (doc/epsilon.rst).
+EPSILON_UNITS := 8um2:2.0 2_42um2:1.1
+study-epsilon: amp
+	@set -e; for unit in $(EPSILON_UNITS); do \
+	  set -- $$(echo $$unit | tr : ' '); \
+	  $(RAISIZE) schmitt --unit-length $$2u --out build/study/epsilon/units/$$1 > /dev/null; \
+	  signoff extract signoff/study/epsilon.toml -D unit=$$1 mocd3 --to build/study/epsilon/units/$$1; \
+	done
+	$(RAISIZE) predict --study epsilon \
+	  $(foreach unit,$(EPSILON_UNITS),--divider $(word 1,$(subst :, ,$(unit)))=build/study/epsilon/units/$(word 1,$(subst :, ,$(unit)))/mocd3.spice)

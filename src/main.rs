@@ -5,8 +5,9 @@ use anyhow::{anyhow, bail, ensure, Context, Result};
 use clap::{Parser, Subcommand};
 
 use raisize::blocks::amp::{Amp, Role, Targets};
-use raisize::blocks::divider::DividerPair;
+use raisize::blocks::divider::{DividerPair, UNIT_L};
 use raisize::limits::{self, DEFAULT_LIMITS};
+use raisize::predict::epsilon::{self, Divider};
 use raisize::sizing::tables;
 use raisize::units::parse_quantity;
 use raisize::write::write_views;
@@ -32,6 +33,9 @@ enum Command {
         /// Bits of each current divider
         #[arg(long, default_value = "3", allow_hyphen_values = true)]
         bits: String,
+        /// Length of the dividers' unit device, such as 1.2u; W/L is 2 at 10 uA
+        #[arg(long, allow_hyphen_values = true)]
+        unit_length: Option<String>,
         /// Build folder; the views go to OUT/schmitt/
         #[arg(long, default_value = "build")]
         out: PathBuf,
@@ -60,6 +64,30 @@ enum Command {
         #[arg(long, default_value = "build")]
         out: PathBuf,
     },
+    /// Run a study of the hand model and print its predictions beside what it measures
+    Predict {
+        /// Which study; only epsilon is built
+        #[arg(long, allow_hyphen_values = true)]
+        study: String,
+        /// An extracted divider netlist as LABEL=PATH, such as 8um2=build/study/epsilon/mocd3_8um2.spice
+        #[arg(long = "divider", allow_hyphen_values = true, required = true)]
+        dividers: Vec<String>,
+        /// Folder of amp_a1.spice and amp_a1.predicted
+        #[arg(long, default_value = "build/amp")]
+        amp: PathBuf,
+        /// Folder of the study decks
+        #[arg(long, default_value = "benches/study")]
+        benches: PathBuf,
+        /// Limits file whose corners are studied
+        #[arg(long, default_value = DEFAULT_LIMITS)]
+        limits: PathBuf,
+        /// Build folder; the results go to OUT/study/epsilon/ and the runs to OUT/runs/predict/
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+        /// Most ngspice runs at once; by default one a core
+        #[arg(long, allow_hyphen_values = true)]
+        jobs: Option<String>,
+    },
     /// Sweep both LVT devices at every corner of the limits file and write gm/ID tables
     Tables {
         /// Device library; only lvt is available
@@ -80,14 +108,20 @@ enum Command {
     },
 }
 
-fn schmitt(iref_text: &str, bits_text: &str, out: &Path) -> Result<()> {
+fn schmitt(iref_text: &str, bits_text: &str, length_text: Option<&str>, out: &Path) -> Result<()> {
     let iref = parse_quantity(iref_text, "A")
         .and_then(|iref| DividerPair::check_iref(iref).map(|_| iref))
         .with_context(|| format!("--iref {iref_text}"))?;
     let bits = plain_whole_number(bits_text)
         .and_then(DividerPair::check_bits)
         .with_context(|| format!("--bits {bits_text}"))?;
-    let pair = DividerPair::new(bits, iref)?;
+    let length = match length_text {
+        None => UNIT_L,
+        Some(text) => parse_quantity(text, "m")
+            .and_then(DividerPair::check_unit_length)
+            .with_context(|| format!("--unit-length {text}"))?,
+    };
+    let pair = DividerPair::with_unit_length(bits, iref, length)?;
     let cells = vec![pair.build()?];
 
     let folder = out.join("schmitt");
@@ -135,16 +169,7 @@ fn tables(lib: &str, vdd_text: &str, limits: &Path, out: &Path, jobs_text: Optio
             Ok(vdd)
         })
         .with_context(|| format!("--vdd {vdd_text}"))?;
-    let jobs = match jobs_text {
-        None => None,
-        Some(text) => Some(
-            text.trim()
-                .parse::<usize>()
-                .ok()
-                .filter(|&n| n > 0)
-                .ok_or_else(|| anyhow!("--jobs {text}: not a whole number of runs above 0"))?,
-        ),
-    };
+    let jobs = job_count(jobs_text)?;
 
     let options = tables::Options {
         vdd,
@@ -209,10 +234,74 @@ fn amp(
     Ok(())
 }
 
+#[allow(clippy::too_many_arguments)]
+fn predict(
+    study: &str,
+    divider_texts: &[String],
+    amp: &Path,
+    benches: &Path,
+    limits: &Path,
+    out: &Path,
+    jobs_text: Option<&str>,
+) -> Result<()> {
+    ensure!(study == "epsilon", "--study {study}: only the epsilon study is built");
+    let mut dividers: Vec<Divider> = Vec::new();
+    for text in divider_texts {
+        let (label, path) = text
+            .split_once('=')
+            .filter(|(label, path)| !path.is_empty() && is_label(label))
+            .ok_or_else(|| anyhow!("--divider {text}: not LABEL=PATH with a label of letters, digits and _"))?;
+        ensure!(
+            dividers.iter().all(|d| d.label != label),
+            "--divider {text}: the label {label} is given twice"
+        );
+        dividers.push(Divider {
+            label: label.to_string(),
+            netlist: std::fs::canonicalize(path).with_context(|| format!("--divider {text}: no file {path}"))?,
+        });
+    }
+    let jobs = job_count(jobs_text)?;
+    let options = epsilon::Options {
+        limits: limits.to_path_buf(),
+        amp: std::fs::canonicalize(amp).with_context(|| format!("--amp {}: no such folder", amp.display()))?,
+        benches: std::fs::canonicalize(benches)
+            .with_context(|| format!("--benches {}: no such folder", benches.display()))?,
+        dividers,
+        out: out.to_path_buf(),
+        jobs,
+    };
+    let report = epsilon::run(&options)?;
+    print!("{}", report.text);
+    for path in &report.written {
+        eprintln!("predict: wrote {}", path.display());
+    }
+    Ok(())
+}
+
+fn is_label(text: &str) -> bool {
+    !text.is_empty() && text.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
+}
+
+fn job_count(text: Option<&str>) -> Result<Option<usize>> {
+    match text {
+        None => Ok(None),
+        Some(text) => {
+            Ok(Some(text.trim().parse::<usize>().ok().filter(|&n| n > 0).ok_or_else(
+                || anyhow!("--jobs {text}: not a whole number of runs above 0"),
+            )?))
+        }
+    }
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match &cli.command {
-        Command::Schmitt { iref, bits, out } => schmitt(iref, bits, out),
+        Command::Schmitt {
+            iref,
+            bits,
+            unit_length,
+            out,
+        } => schmitt(iref, bits, unit_length.as_deref(), out),
         Command::Amp {
             role,
             gbw,
@@ -222,6 +311,15 @@ fn main() -> ExitCode {
             limits,
             out,
         } => amp(role, gbw, cl, pm, tables, limits, out),
+        Command::Predict {
+            study,
+            dividers,
+            amp,
+            benches,
+            limits,
+            out,
+            jobs,
+        } => predict(study, dividers, amp, benches, limits, out, jobs.as_deref()),
         Command::Tables {
             lib,
             vdd,

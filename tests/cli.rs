@@ -394,6 +394,145 @@ fn messages_print_no_rounding_noise() {
     fs::remove_dir_all(&folder).unwrap();
 }
 
+// UNIT LENGTH
+fn length_refused(value: &str, words: &[&str], folder: &Path) {
+    let option = format!("--unit-length {value}");
+    let mut all = vec![option.as_str()];
+    all.extend_from_slice(words);
+    refused(
+        &["schmitt", "--unit-length", value, "--out", folder.to_str().unwrap()],
+        &all,
+        folder,
+    );
+}
+
+#[test]
+fn unit_lengths_just_past_the_limits_are_refused() {
+    let folder = scratch("length_past");
+    length_refused(
+        "0.345u",
+        &["the unit devices are 350 nm to 4 um long, not 345 nm"],
+        &folder,
+    );
+    length_refused("4.005u", &["not 4.005 um"], &folder);
+    length_refused("0.3499999u", &["not 349.9999 nm"], &folder);
+    assert!(files(&folder).is_empty());
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn garbled_or_off_grid_unit_lengths_are_refused() {
+    let folder = scratch("length_garbled");
+    length_refused("1.1", &["not 1.1 m"], &folder);
+    length_refused("1.1uF", &["unknown suffix"], &folder);
+    length_refused("long", &["'long' is not a number"], &folder);
+    length_refused("1.102u", &["off the 5 nm grid"], &folder);
+    assert!(files(&folder).is_empty());
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn the_edge_unit_lengths_are_written_at_w_over_l_2() {
+    for (text, l, w) in [("0.35u", "0.35", "0.7"), ("4um", "4", "8"), ("1.1u", "1.1", "2.2")] {
+        let folder = scratch(&format!("length_edge_{l}"));
+        let out = raisize(&["schmitt", "--unit-length", text, "--out", folder.to_str().unwrap()]);
+        assert!(out.status.success(), "{text}: {}", String::from_utf8_lossy(&out.stderr));
+        let netlist = fs::read_to_string(folder.join("schmitt/mocd3.spice")).unwrap();
+        let units = netlist.lines().filter(|line| line.starts_with('X')).count();
+        let sized = netlist
+            .lines()
+            .filter(|line| line.contains(&format!(" w={w} l={l} ")))
+            .count();
+        assert_eq!(sized, units, "{text}: not every device is {w}/{l} um:\n{netlist}");
+        fs::remove_dir_all(&folder).unwrap();
+    }
+}
+
+#[test]
+fn the_default_unit_is_the_chosen_length() {
+    let folder = scratch("length_default");
+    written("10u", "3", &folder);
+    let netlist = fs::read_to_string(folder.join("schmitt/mocd3.spice")).unwrap();
+    assert!(
+        netlist
+            .lines()
+            .filter(|l| l.starts_with('X'))
+            .all(|l| l.contains(" w=2.2 l=1.1 ")),
+        "{netlist}"
+    );
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+// PREDICT
+fn predict_refused(name: &str, args: &[&str], words: &[&str]) {
+    let folder = scratch(name);
+    let mut all = vec!["predict", "--out", folder.to_str().unwrap()];
+    all.extend_from_slice(args);
+    refused(&all, words, &folder);
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn predict_refuses_an_unbuilt_study_and_bad_dividers() {
+    let netlist = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/two_nfets.spice");
+    let good = format!("old={netlist}");
+    predict_refused(
+        "predict_1",
+        &["--study", "offset", "--divider", &good],
+        &["--study offset", "only the epsilon study"],
+    );
+    predict_refused(
+        "predict_2",
+        &["--study", "epsilon", "--divider", netlist],
+        &["not LABEL=PATH"],
+    );
+    predict_refused(
+        "predict_3",
+        &["--study", "epsilon", "--divider", "a b=x.spice"],
+        &["not LABEL=PATH"],
+    );
+    predict_refused(
+        "predict_4",
+        &["--study", "epsilon", "--divider", "old="],
+        &["not LABEL=PATH"],
+    );
+    predict_refused(
+        "predict_5",
+        &["--study", "epsilon", "--divider", "old=tests/cases/absent.spice"],
+        &["no file tests/cases/absent.spice"],
+    );
+    predict_refused(
+        "predict_6",
+        &["--study", "epsilon", "--divider", &good, "--divider", &good],
+        &["the label old is given twice"],
+    );
+    predict_refused(
+        "predict_7",
+        &["--study", "epsilon", "--divider", &good, "--jobs", "0"],
+        &["--jobs 0"],
+    );
+    predict_refused("predict_8", &["--study", "epsilon"], &["--divider"]);
+}
+
+#[test]
+fn predict_refuses_a_missing_amplifier() {
+    let netlist = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/two_nfets.spice");
+    let empty = scratch("predict_amp");
+    predict_refused(
+        "predict_9",
+        &[
+            "--study",
+            "epsilon",
+            "--divider",
+            &format!("old={netlist}"),
+            "--amp",
+            empty.to_str().unwrap(),
+        ],
+        &["amp_a1.predicted", "raisize amp --role a1"],
+    );
+    fs::remove_dir_all(&empty).unwrap();
+}
+
 // TABLES
 fn tables_refused(args: &[&str], value: &str, name: &str) {
     let folder = scratch(name);

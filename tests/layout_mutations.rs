@@ -359,15 +359,15 @@ fn a_shape_not_in_the_layout_is_refused() {
     let untouched = generated();
     let missing = [
         (
-            "cell mocd3\nlayer 67/20 box 6.715 3.885 7.040 8.080 move 0.065 0\n",
-            "mocd3: line 2: no 67/20 box 6.715 3.885 7.04 8.08 in the layout",
+            "cell mocd3\nlayer 67/20 box 4.915 3.885 5.240 6.330 move 0.065 0\n",
+            "mocd3: line 2: no 67/20 box 4.915 3.885 5.24 6.33 in the layout",
         ),
         (
-            "cell mocd3\nlayer 67/44 box 6.710 3.885 7.040 8.080 remove\n",
-            "mocd3: line 2: no 67/44 box 6.71 3.885 7.04 8.08 in the layout",
+            "cell mocd3\nlayer 67/44 box 4.910 3.885 5.240 6.330 remove\n",
+            "mocd3: line 2: no 67/44 box 4.91 3.885 5.24 6.33 in the layout",
         ),
         (
-            "cell mocd4\nlayer 67/20 box 6.710 3.885 7.040 8.080 remove\n",
+            "cell mocd4\nlayer 67/20 box 4.910 3.885 5.240 6.330 remove\n",
             "no cell mocd4",
         ),
     ];

@@ -15,8 +15,11 @@ use crate::units::{format_quantity, format_significant};
 pub const MAX_BITS: u32 = 6;
 pub const IREF_MIN: f64 = 1e-6;
 pub const IREF_MAX: f64 = 100e-6;
-pub const UNIT_L: Nm = 2000;
-const WIDTH_PER_UA: Nm = 400; // unit width per uA of IREF, for an equal drop across the ladder
+pub const UNIT_L: Nm = 1100; // 2.42 um2 at 10 uA, the smallest unit that the mismatch row allows (doc/mocd.rst)
+pub const UNIT_L_MIN: Nm = 350;
+pub const UNIT_L_MAX: Nm = 4000;
+// W/L of a unit at 10 uA; W follows IREF at a fixed L, so the drop across the ladder stays the same
+const ASPECT_AT_10UA: f64 = 2.0;
 pub const MAX_FINGER_WIDTH: Nm = 10_000; // wider units are split, to keep LU.2's 15 um to the ring
 
 // Neighbouring devices share their implants, and their li1 columns and met2 risers stand
@@ -46,11 +49,21 @@ struct Ladder {
 }
 
 impl DividerPair {
-    /// The pair for `bits` bits fed with `iref` amperes.
+    /// The pair for `bits` bits fed with `iref` amperes, of units of the standard length.
     pub fn new(bits: u32, iref: f64) -> Result<Self> {
+        Self::with_unit_length(bits, iref, UNIT_L)
+    }
+
+    /// The pair with units `l` nm long, of W/L 2 at 10 uA.
+    pub fn with_unit_length(bits: u32, iref: f64, l: Nm) -> Result<Self> {
         Self::check_bits(bits)?;
         Self::check_iref(iref)?;
-        let total = ((iref * 1e6 * WIDTH_PER_UA as f64 / 10.0).round() as Nm * 10).max(mos::MIN_WIDTH);
+        ensure!(
+            (UNIT_L_MIN..=UNIT_L_MAX).contains(&l) && l % GRID == 0,
+            "a unit length of {l} nm is outside {UNIT_L_MIN} nm to {UNIT_L_MAX} nm or off the {GRID} nm grid"
+        );
+        let drawn = iref / 10e-6 * ASPECT_AT_10UA * l as f64;
+        let total = ((drawn / 10.0).round() as Nm * 10).max(mos::MIN_WIDTH);
         let fingers = (total + MAX_FINGER_WIDTH - 1) / MAX_FINGER_WIDTH;
         let width = (total as f64 / fingers as f64 / 10.0).round() as Nm * 10;
         Ok(DividerPair {
@@ -58,7 +71,7 @@ impl DividerPair {
             unit: Mos {
                 kind: MosKind::Nfet,
                 w: width,
-                l: UNIT_L,
+                l,
                 fingers: fingers as u32,
             },
         })
@@ -87,6 +100,32 @@ impl DividerPair {
             shown = format_significant(iref, "A", 15);
         }
         bail!("the dividers are drawn for {} to {}, not {shown}", limits[0], limits[1])
+    }
+
+    /// Checks a unit length in metres and returns it in nm: within the range and on the grid.
+    pub fn check_unit_length(l: f64) -> Result<Nm> {
+        // A length read in metres lands a few 1e-13 nm off its whole number of nm.
+        let nm = l * 1e9;
+        let slack = 1e-6;
+        let (least, most) = (UNIT_L_MIN as f64 * 1e-9, UNIT_L_MAX as f64 * 1e-9);
+        if !(nm >= UNIT_L_MIN as f64 - slack && nm <= UNIT_L_MAX as f64 + slack) {
+            let mut shown = format_quantity(l, "m");
+            if shown == format_quantity(least, "m") || shown == format_quantity(most, "m") {
+                shown = format_significant(l, "m", 15);
+            }
+            bail!(
+                "the unit devices are {} to {} long, not {shown}",
+                format_quantity(least, "m"),
+                format_quantity(most, "m")
+            );
+        }
+        let snapped = (nm / GRID as f64).round() as Nm * GRID;
+        ensure!(
+            (nm - snapped as f64).abs() < slack,
+            "a unit length of {} is off the {GRID} nm grid",
+            format_significant(l, "m", 15)
+        );
+        Ok(snapped)
     }
 
     pub fn name(&self) -> String {

@@ -55,14 +55,17 @@ listed.
 
 | command | what it does |
 |---|---|
-| `raisize schmitt --iref 10u --bits 3 --out build/` | writes the cells of the Schmitt trigger under `build/schmitt/` as `.spice`, `.gds` and `.lef`, for IREF of 1 uA to 100 uA and 1 to 6 bits |
+| `raisize schmitt --iref 10u --bits 3 --out build/` | writes the cells of the Schmitt trigger under `build/schmitt/` as `.spice`, `.gds` and `.lef`, for IREF of 1 uA to 100 uA and 1 to 6 bits; `--unit-length` sets the length of the dividers' unit device (0.35 um to 4 um, W/L 2 at 10 uA, 1.1 um by default) |
 | `raisize amp --role a1 --gbw 6MHz --cl 300f --pm 60` | sizes A1 (or A3 with `--role a3`) by gm/ID from the tables and writes `build/amp/amp_a1.spice` with its predicted figures in `amp_a1.predicted` (`doc/amp.rst`) |
+| `raisize predict --study epsilon --divider LABEL=NETLIST ...` | runs the A1 loop alone under a sine with each extracted divider and prints the opening error beside equation (10), with SVG plots, under `build/study/epsilon/` (`doc/epsilon.rst`) |
 | `raisize tables --lib lvt --vdd 1.2` | sweeps `nfet_01v8_lvt` and `pfet_01v8_lvt` at every corner of `signoff/schmitt.limits.toml` and writes gm/ID tables and threshold spreads under `build/tables/CORNER/`, checking one lookup a corner and device against an operating point |
 
 `raisize schmitt` replaces `OUT/schmitt/` whole with the views that it has just written, so no
 view of an earlier run is left beside them. It refuses to start, and changes nothing, when that
 folder holds anything other than `.spice`, `.gds` and `.lef` files.
 
+`make study-divider-unit` runs the unit-size study of the dividers (`doc/mocd.rst`), and `make
+study-epsilon` the epsilon study on the dividers of 8 um2 and 2.42 um2 units (`doc/epsilon.rst`).
 `make amp` sizes A1 and A3 (`A1_GBW=...` sets A1's GBW), and `make study-gbw` probes A1 in its loop through M3
 and judges the probe with `tests/gbw_probe.rs` (`make test` runs the probe, and the cargo tests
 judge it). `make tables` runs the tables command, and `make study-op` the operating-point study of
