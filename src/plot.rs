@@ -467,13 +467,7 @@ fn si_label(step: Step) -> String {
 
 /// At most two decimals, trailing zeros dropped.
 fn number(value: f64) -> String {
-    let text = format!("{value:.2}");
-    let text = text.trim_end_matches('0').trim_end_matches('.');
-    if text == "-0" {
-        "0".to_string()
-    } else {
-        text.to_string()
-    }
+    crate::units::trimmed(value, 2)
 }
 
 fn dash_attribute(dashed: bool) -> String {

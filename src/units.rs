@@ -51,6 +51,17 @@ pub fn parse_quantity(text: &str, unit: &str) -> Result<f64> {
     Ok(value)
 }
 
+/// A number with at most `decimals` decimals, trailing zeros dropped and no minus sign on zero.
+pub fn trimmed(value: f64, decimals: usize) -> String {
+    let text = format!("{value:.decimals$}");
+    let text = text.trim_end_matches('0').trim_end_matches('.');
+    if text == "-0" {
+        "0".to_string()
+    } else {
+        text.to_string()
+    }
+}
+
 /// A value for a message, such as 100 nA or 1.5 mA: the prefix that puts it between 1 and 1000,
 /// at most 4 significant digits, no trailing zeros.
 pub fn format_quantity(value: f64, unit: &str) -> String {

@@ -303,13 +303,7 @@ fn blend(a: &Point, b: &Point, t: f64) -> Point {
 
 /// A number with at most six decimals and no trailing zeros.
 fn decimal(value: f64) -> String {
-    let text = format!("{value:.6}");
-    let text = text.trim_end_matches('0').trim_end_matches('.');
-    if text == "-0" {
-        "0".to_string()
-    } else {
-        text.to_string()
-    }
+    crate::units::trimmed(value, 6)
 }
 
 // ALL CORNERS
