@@ -52,7 +52,13 @@ means that the part the finding concerns does not exist; that part has its row o
        to 6.4 MHz, so the loop is slow rather than underdamped (54 to 55 degrees in the loop),
        and ``a1_gbw`` is open. A1's own input puts about 1 pF on X, so the loop's feedback pole
        is at 13 MHz to 18 MHz rather than 49 MHz. A2 is not built yet (``unbuilt:cell:a2``,
-       ``schmitt:spec:opening_error``).
+       ``schmitt:spec:opening_error``). Since 4e9d8bf ``make test`` runs ``make study-epsilon``,
+       the loop through M3 and the extracted divider alone under a sine
+       (``doc/epsilon.rst``). With an integrator of 29 MHz in A1's place it gives 2.22% and
+       2.26% at 1 MHz at ss_hot on the chosen divider, within 3% of equation (10), and
+       ``tests/epsilon_study.rs`` holds every edge within 25% of it. A1 of the day chatters at
+       every trip in the same loop, and no figure is measured (known miss
+       ``a1_of_the_day_switches_once_an_edge_in_its_loop``).
    * - R5, M3 leaves the triode region below IREF
      - high
      - M3 is built from at least 1.5 copies of the stack's top device, with its L and gate, and
@@ -86,7 +92,13 @@ means that the part the finding concerns does not exist; that part has its row o
      - medium
      - Equation (10) is compared with a study netlist in which an ideal comparator replaces A2,
        and the whole block is printed beside equation (9).
-     - Not built yet (``unbuilt:study:epsilon``).
+     - Partly covered. ``make study-epsilon`` (since 4e9d8bf in ``make test``) runs the A1 loop
+       with an ideal comparator in A2's place and prints each edge beside equation (10) at the
+       probe's GBW (``doc/epsilon.rst``). With an integrator in A1's place every edge on the
+       chosen divider agrees within 25% where epsilon passes 1%, which
+       ``tests/epsilon_study.rs`` holds. A1 of the day gives no figure, because its loop
+       chatters at every trip (known miss). The whole block beside equation (9) waits for the
+       block (``schmitt:spec:opening_error``, ``unbuilt:cell:schmitt3``).
    * - R11, the current budget left out a branch
      - medium
      - The budget includes the PMOS reference branch, A3 and the replica servos: 103 uA at tt
@@ -414,16 +426,19 @@ run already measures part of a finding, the table names the run and what it show
        40 degrees inside the loop at every corner. ``a1_gbw`` stays at 49 MHz. After a
        feasibility study at the review, the budget takes A1 at 29 MHz at ss_hot (5.5 ns) and A2
        at 4.5 ns, for an epsilon of 4.2% at ss_hot.
-     - Open. The light-summing-node work shrinks the divider units and builds the epsilon study.
-       The composite A1 work adds the row ``a1_loop_phase_margin`` and reruns
-       ``make study-gbw`` on the composite. The pending rows are ``schmitt:spec:a1_gbw``,
-       ``schmitt:spec:a1_gbw/schematic``, ``schmitt:spec:opening_error``,
-       ``unbuilt:study:epsilon``, ``unbuilt:study:gbw`` and ``unbuilt:fault:cc_quadrupled``.
-       The landed figures show the load that the fix takes away but not the three-pole loop.
-       ``make study-op`` puts 832 fF on X from the extracted divider at ss_hot
-       (``doc/operating_point.rst``). ``make study-gbw`` on the tree of 974fb2b has the first A1
-       in its loop at 4.3 MHz to 5.6 MHz and 53.8 to 55.1 degrees (``doc/amp.rst``), a loop far
-       slower than the 29 MHz to 49 MHz of the finding.
+     - Open. The divider units are 2.2/1.1 um since 4e9d8bf, the smallest that the mismatch row
+       allows, and the ladder puts 286.5 fF on X at ss_hot against its 250 fF line
+       (``doc/mocd.rst``). ``make study-epsilon`` on the tree of 4e9d8bf runs the three-pole
+       loop with an integrator of the feasibility study's GBW and p2 in A1's place. Its probe
+       gives 49.9 and 49.4 degrees at ss_hot and tt with the new divider (C_X 398 fF without an
+       A1 input) and 39.4 and 37.9 degrees with the 8 um2 units (923 fF), against the plan's
+       48.2 degrees at 450 fF and 34.3 degrees at 1030 fF. With the old divider the loop rings
+       into the next edge above 2 MHz (``doc/epsilon.rst``). The composite A1 work adds the row
+       ``a1_loop_phase_margin`` and reruns ``make study-gbw`` on the composite. The pending rows
+       are ``schmitt:spec:a1_gbw``, ``schmitt:spec:a1_gbw/schematic``,
+       ``schmitt:spec:opening_error``, ``unbuilt:study:gbw`` and
+       ``unbuilt:fault:cc_quadrupled``. A1 of the day, at 4.3 MHz to 5.6 MHz in its loop
+       (``doc/amp.rst``), is far slower than the finding's A1 and puts 1067 fF of its own on X.
    * - R29, the aux integrator settles on the clipped mean of X
      - high
      - A clamp from Y to X keeps A1 in its range to 2.5 IREF. It is a diode-connected
@@ -432,8 +447,12 @@ run already measures part of a finding, the table names the run and what it show
        holds the trips within 0.05 LSB of the slow-ramp ones. The next lever is to freeze the
        aux near a rail.
      - Open. The composite A1 work builds the aux, the clamp and the study of the aux under a
-       signal, and the epsilon study reports A1's swing at the sine peaks. The pending rows are
-       ``unbuilt:cell:a1``, ``unbuilt:study:epsilon``, ``schmitt:spec:opening_error`` and
+       signal. ``make study-epsilon`` on the tree of 4e9d8bf reports A1's swing at the sine's
+       peaks (``doc/epsilon.rst``). With the integrator in A1's place and no clamp, X falls 2.2 mV
+       (ss_hot) to 6.3 mV (tt) below VBIAS at the negative peak at 100 kHz and 8.3 mV to 12.2 mV
+       at 1 MHz, where M3 cannot carry the 22 uA, and at tt Y runs into the integrator's limit.
+       A1 thus leaves its linear range at both corners studied, and the clamp is needed. The
+       pending rows are ``unbuilt:cell:a1``, ``schmitt:spec:opening_error`` and
        ``schmitt:spec:trip_error``. The study of the aux under a signal has no row on the
        pending list yet. One landed figure shows the cause. ``make study-op`` gives M3
        16.9 uA (fs_cold) to 21.9 uA (ss_hot) into X with Y at VDD, against the sine's 22 uA

@@ -19,10 +19,12 @@ ladder's enable, so a disabled ladder has every bit low and sends every branch, 
 included, to dump. Its feed keeps running, and its whole input current then flows into D, which
 A3 holds at VBIAS.
 
-The unit device is an ``nfet_01v8_lvt`` of W = 4 um and L = 2 um at IREF = 10 uA. raisize scales
-W with IREF (0.4 um per uA) so that the drop across the ladder stays the same, and splits a unit
-wider than 10 um into equal fingers, which keeps every point of n-diffusion within the 15 um of a
-p-tap that rule LU.2 allows. The ladder's input resistance equals that of one unit device.
+The unit device is an ``nfet_01v8_lvt`` of W = 2.2 um and L = 1.1 um at IREF = 10 uA, the
+smallest unit that the mismatch row allows (see "Unit size"). raisize scales W with IREF (0.22 um
+per uA) so that the drop across the ladder stays the same, and splits a unit wider than 10 um into
+equal fingers, which keeps every point of n-diffusion within the 15 um of a p-tap that rule LU.2
+allows. ``--unit-length`` draws other lengths at W/L = 2 at 10 uA. The ladder's input resistance
+equals that of one unit device.
 
 .. list-table:: Accepted range of ``raisize schmitt``
    :header-rows: 1
@@ -32,11 +34,14 @@ p-tap that rule LU.2 allows. The ladder's input resistance equals that of one un
      - Unit device
    * - ``--iref``
      - 1 uA to 100 uA
-     - 0.42/2 um at 1 uA (the kit's narrowest), 4/2 um at 10 uA, four fingers of 10/2 um at
-       100 uA
+     - 0.42/1.1 um at 1 uA (the kit's narrowest), 2.2/1.1 um at 10 uA, three fingers of
+       7.33/1.1 um at 100 uA
    * - ``--bits``
      - 1 to 6
      - as for 3 bits
+   * - ``--unit-length``
+     - 0.35 um to 4 um, on the 5 nm grid
+     - W/L = 2 at 10 uA
 
 Layout
 ------
@@ -88,12 +93,111 @@ are. Both ladders therefore see the same bus resistance to the port.
      - ground
      - substrate and guard ring
 
+Unit size
+---------
+
+The enabled ladder puts the channel capacitance of its thirteen conducting devices on sum, and so
+on X, through the ladder's low resistance. It shrinks with the unit's area at a fixed W/L, which
+keeps the ladder's drop, while the division error under mismatch grows as the square root of the
+area ratio. The fourth plan gives the ladder 250 fF of C_X and the project row
+``divider_error_mismatch`` allows 0.05 LSB, so ``make study-divider-unit``
+(``benches/study/divider_unit``) drew the cell at seven unit lengths with W = 2 L at 10 uA and ran
+each on its extracted netlist with wiring resistance. Every cell passed drc, lvs and pex
+(``signoff/study/divider_unit.toml``). The benches are ``benches/study/sum_cap.sp`` (an AC source
+at sum with alpha at code 7, beta off, sum and dump at 0.15 V) and the divider bench with 40 seeds
+at tt and at ss_hot. ``benches/study/mismatch_spread`` takes each code of each ladder over the
+seeds and gives the worst \|mean\| + 3 sigma, and ``tests/spread.rs`` tests it.
+
+The hand estimate takes the kit's threshold spread of ``nfet_01v8_lvt``, 5.456 mV um over the
+square root of the area (``sw_mm_vth0``, the only mismatch term the kit gives this device), over
+the overdrive of a unit at the ladder's bias (515 mV at tt and 440 mV at ss_hot at 1.1 um, from
+the same deck), as the relative spread s of one device taken as a resistor. In a 3-bit ladder of
+equal resistors R, code 3 sends to sum all but the MSB branch, whose share moves by (dR_rest -
+dR_branch) / 8R. The branch holds two devices (variance 2 R^2 s^2) and the rest of the ladder
+1.20 R^2 s^2, so the share's sigma is 0.224 s, or 1.79 s in LSB, the largest of the eight codes.
+The estimate is 3 x 1.79 s plus the worst nominal error of the corner.
+
+.. list-table:: Unit size study, ``make study-divider-unit`` on the tree of 4e9d8bf (2026-12-25)
+   :header-rows: 1
+
+   * - Unit W/L (um)
+     - Area (um2)
+     - Cell (um2)
+     - C at sum, ss_hot, 1 MHz and 30 MHz (fF)
+     - Drop alpha and beta, ss_hot (mV)
+     - Worst \|mean\| + 3 sigma, tt and ss_hot (LSB)
+     - Hand estimate, tt and ss_hot (LSB)
+   * - 4/2
+     - 8
+     - 1477.0
+     - 841.5, 811.9
+     - 57.6, 66.6
+     - 0.0234, 0.0305
+     - 0.0250, 0.0259
+   * - 3.2/1.6
+     - 5.12
+     - 1224.4
+     - 563.9, 554.4
+     - 59.3, 69.2
+     - 0.0289, 0.0355
+     - 0.0295, 0.0315
+   * - 2.8/1.4
+     - 3.92
+     - 1105.5
+     - 446.9, 442.0
+     - 60.7, 71.1
+     - 0.0345, 0.0410
+     - 0.0329, 0.0356
+   * - 2.4/1.2
+     - 2.88
+     - 991.6
+     - 343.5, 341.2
+     - 62.6, 73.9
+     - 0.0401, 0.0459
+     - 0.0376, 0.0412
+   * - 2.2/1.1
+     - 2.42
+     - 936.5
+     - 297.7, 296.2
+     - 63.7, 75.6
+     - 0.0365, 0.0419
+     - 0.0407, 0.0449
+   * - 2/1
+     - 2
+     - 882.7
+     - 254.8, 253.8
+     - 65.3, 78.0
+     - 0.0453, 0.0544
+     - 0.0445, 0.0499
+   * - 1.8/0.9
+     - 1.62
+     - 830.0
+     - 216.3, 215.7
+     - 66.5, 79.8
+     - 0.0582, 0.0694
+     - 0.0493, 0.0560
+
+The worst place is beta's code 3 or 4 in every row. The 40 seeds and the hand estimate agree
+within about 10% to 25%, and the same seeds are the worst at every length, so the 40-seed column
+does not fall smoothly with the area (2.4/1.2 um reads above 2.2/1.1 um). We chose 2.2/1.1 um, the
+smallest unit that keeps the row on both measures at both corners. It leaves 0.0081 LSB of margin
+on the 40 seeds at ss_hot and 0.0051 LSB on the hand estimate. At 2/1 um the 40 seeds reach
+0.0544 LSB at ss_hot and the hand estimate leaves 0.0001 LSB. Every single value of the 40 seeds
+at 2.2/1.1 um lies within the row (worst +0.0359 LSB at tt and +0.0408 LSB at ss_hot).
+
+No unit gives the ladder's 250 fF inside the row: only 1.8/0.9 um comes under it, at 216.3 fF, and
+it misses the row at both corners. The mismatch row therefore stands, and the ladder puts
+297.7 fF on sum at ss_hot with sum at 0.15 V, and 286.5 fF on X at VBIAS in the epsilon study
+(``doc/epsilon.rst``), 37 fF to 48 fF over its line. The ladder's drop rises by 6 mV to 9 mV at
+ss_hot against the 8 um2 unit at the same W/L. We have not separated the cause; the narrower strips
+hold 6 mcons where they held 11, so the contacts and wiring take a larger part of the drop.
+
 Measured figures
 ----------------
 
 The figures below come from ``signoff run signoff/schmitt.toml`` in ``.ci/run`` on a clean clone
-of main at 9f302c6 (2026-12-25), on the netlist that Magic extracts with wiring
-resistance (``parasitics = "rc"``). The divider bench (``benches/divider.sp``) sinks 10 uA from
+of main at 4e9d8bf (2026-12-25), on the cell of 2.2/1.1 um units and the netlist that Magic
+extracts with wiring resistance (``parasitics = "rc"``). The divider bench (``benches/divider.sp``) sinks 10 uA from
 ain with the beta ladder off, then feeds 10 uA into bin with the alpha ladder off, with sum and
 dump held at 0.15 V, and prints the division error of all eight codes of each ladder. It repeats
 each sweep with dump 2 mV below and 2 mV above sum. The project row ``divider_error`` holds the
@@ -108,34 +212,36 @@ ladders within the same bound in each of 40 seeds at tt.
      - Beta, worst code
      - Drop, alpha and beta (mV)
    * - tt
-     - +0.0058 (code 0)
-     - +0.0057 (code 0)
-     - 32.5, 34.7
+     - +0.0041 (code 0)
+     - +0.0039 (code 0)
+     - 36.0, 38.8
    * - ss_hot
-     - +0.0035 (code 0)
-     - -0.0037 (code 6)
-     - 57.6, 66.6
+     - +0.0021 (code 0)
+     - -0.0021 (code 6)
+     - 63.7, 75.6
    * - ff_cold
-     - +0.0101 (code 0)
-     - +0.0098 (code 0)
-     - 19.1, 19.6
+     - +0.0072 (code 0)
+     - +0.0069 (code 0)
+     - 21.2, 21.9
    * - sf_cold
-     - +0.0067 (code 0)
-     - +0.0066 (code 0)
-     - 28.1, 30.4
+     - +0.0046 (code 0)
+     - +0.0044 (code 0)
+     - 31.8, 35.0
    * - fs_cold
-     - +0.0057 (code 0)
-     - +0.0056 (code 0)
-     - 32.6, 36.4
+     - +0.0037 (code 0)
+     - +0.0036 (code 0)
+     - 37.6, 43.2
 
-The two ladders now agree within 0.0005 LSB at every corner. On the first cell, whose sum and dump
-were connected at the left end of the row, the same extraction gave beta +0.025 LSB at ff_cold
-against below 0.001 LSB with capacitance alone. The cell measures 1477 um2, and Magic extracts
-214.3 fF and 915 resistors of wiring.
+The two ladders agree code by code within 0.0005 LSB at four corners and within 0.0019 LSB at
+ss_hot. On the first cell, whose sum and dump were connected at the left end of the row, the same
+extraction gave beta +0.025 LSB at ff_cold against below 0.001 LSB with capacitance alone. The cell
+measures 936.5 um2 (1477 um2 with 8 um2 units), and Magic extracts 159.5 fF and 899 resistors of
+wiring.
 
-Under mismatch at tt the worst of the 640 values (40 seeds, 16 codes) is +0.0188 LSB. Computed
-from the 40 run logs of the same run, the sigma of a code is at most 0.0076 LSB, and the largest
-\|mean\| + 3 sigma is 0.023 LSB (beta, code 3). Mismatch was run at tt only.
+Under mismatch at tt the worst of the 640 values (40 seeds, 16 codes) is +0.0359 LSB. Computed
+from the values of the same run, the sigma of a code is at most 0.0109 LSB, and the largest
+\|mean\| + 3 sigma is 0.0365 LSB (beta, code 4). The sign-off runs mismatch at tt only; the unit
+size study above ran it at ss_hot as well.
 
 .. list-table:: Division error with sum 2 mV above dump, in LSB
    :header-rows: 1
@@ -144,25 +250,26 @@ from the 40 run logs of the same run, the sigma of a code is at most 0.0076 LSB,
      - Code 0, alpha
      - Worst code (2), alpha
    * - tt
-     - +0.163
-     - +0.221
+     - +0.145
+     - +0.197
    * - ss_hot
-     - +0.089
-     - +0.121
+     - +0.079
+     - +0.107
    * - ff_cold
-     - +0.283
-     - +0.383
+     - +0.253
+     - +0.343
    * - sf_cold
-     - +0.188
-     - +0.254
+     - +0.163
+     - +0.222
    * - fs_cold
-     - +0.160
-     - +0.216
+     - +0.136
+     - +0.184
 
-With sum 2 mV below dump the figures change sign, within 0.021 LSB, and beta's mirror alpha's. Code
-7 does not move. The split moves by 0.11 LSB per mV at tt at the worst code and by 0.19 LSB per mV
-at ff_cold, where the ladder's drop is lowest, so the trip budget's line of 0.08 LSB for 1 mV of
-difference between X and D holds at ff_cold only for about 0.4 mV. The difference is set by A1,
+With sum 2 mV below dump the figures change sign, within 0.015 LSB, and beta's mirror alpha's. Code
+7 does not move. The split moves by 0.099 LSB per mV at tt at the worst code and by 0.17 LSB per
+mV at ff_cold, where the ladder's drop is lowest (0.11 and 0.19 LSB per mV with 8 um2 units, whose
+drop was lower). The trip budget's line of 0.06 LSB for 0.3 mV of difference between X_F and D
+asks 0.20 LSB per mV at most, which every corner meets. The difference is set by A1,
 A3 and the bus drops, and is settled with them.
 
 Edges of the accepted range
@@ -170,10 +277,12 @@ Edges of the accepted range
 
 ``make edges`` writes four more cells, and ``make signoff-edges`` runs
 ``signoff run signoff/edges/schmitt.toml`` on each, as CI does. They pass lock, drc, lvs, pex and
-lef in the same CI run. Their spec rows are those of the whole block, which stay open, and no
-bench measures their division error. Outside CI, on the same commit, sixteen more cells passed
-drc, lvs and lef: 3 bits at 1.05, 1.1, 2, 5, 17.5, 33.3, 37.3, 50, 75.1 and 99.99 uA, 2, 4 and 5
-bits at 10 uA, 1 bit at 1 uA and 100 uA, and 6 bits at 1 uA.
+lef in the CI run at 4e9d8bf. Their spec rows are those of the whole block, which stay open, and
+no bench measures their division error. Outside CI, on the tree of 4e9d8bf, sixteen more cells
+passed drc, lvs and lef (``signoff run signoff/edges/schmitt.toml --only drc,lvs,lef``): 3 bits at
+1.05, 1.1, 2, 5, 17.5, 33.3, 37.3, 50, 75.1 and 99.99 uA, 2, 4 and 5 bits at 10 uA, 1 bit at 1 uA
+and 100 uA, and 6 bits at 1 uA. The unit size study passed drc, lvs and pex at seven unit
+lengths, 3 bits at 10 uA.
 
 .. list-table:: Edge cells
    :header-rows: 1
@@ -185,29 +294,30 @@ bits at 10 uA, 1 bit at 1 uA and 100 uA, and 6 bits at 1 uA.
    * - ``schmitt-b1``
      - mocd1
      - 10 uA
-     - 636.5
+     - 398.2
    * - ``schmitt-b6``
      - mocd6
      - 10 uA
-     - 3089.8
+     - 1996.8
    * - ``schmitt-imin``
      - mocd3
      - 1 uA
-     - 1116.8
+     - 807.1
    * - ``schmitt-imax``
      - mocd3
      - 100 uA
-     - 6660.3
+     - 3051.4
 
 Switching charge
 ----------------
 
-``make study-charge`` (``benches/study/divider_charge.sp``, run on main at commit 9f302c6 on
-2026-12-25) runs the extracted cell with sum and dump held at 0.15 V, both feeds always on and 1 ns enable edges, and prints the charge that reaches
-sum beyond the DC step. The first cell switched its ladders by their gates. In this one the gates
-stay at VDD and the edge moves only the bit switches.
+``make study-charge`` (``benches/study/divider_charge.sp``, run on the tree of 4e9d8bf on
+2026-12-25) runs the extracted cell with sum and dump held at 0.15 V, both feeds always on and
+1 ns enable edges, and prints the charge that reaches sum beyond the DC step. The ladder gates stay
+at VDD and the edge moves only the bit switches. The figures in parentheses are those of the cell
+of 8 um2 units (the same study at 9f302c6).
 
-.. list-table:: Charge into sum at one enable edge, in fC, this cell (first cell)
+.. list-table:: Charge into sum at one enable edge, in fC, this cell (8 um2 units)
    :header-rows: 1
 
    * - Corner
@@ -217,51 +327,53 @@ stay at VDD and the edge moves only the bit switches.
      - a = 0, b = 7, falling
      - a = b = 7, rising
    * - tt
-     - -71.7 (-118.8)
-     - +73.0 (+241.0)
-     - +76.5 (+229.2)
-     - -74.6 (-105.0)
-     - +3.1 (+76.8)
+     - -22.2 (-71.7)
+     - +22.3 (+73.0)
+     - +26.3 (+76.5)
+     - -25.5 (-74.6)
+     - +3.6 (+3.1)
    * - ss_hot
-     - -60.8 (-78.7)
-     - +61.6 (+225.2)
-     - +64.4 (+197.0)
-     - -63.2 (-54.3)
-     - +2.5 (+82.0)
+     - -17.7 (-60.8)
+     - +17.8 (+61.6)
+     - +22.1 (+64.4)
+     - -21.3 (-63.2)
+     - +3.8 (+2.5)
    * - ff_cold
-     - -87.4 (-153.8)
-     - +88.8 (+266.0)
-     - +92.2 (+262.2)
-     - -90.2 (-147.2)
-     - +3.0 (+75.6)
+     - -28.4 (-87.4)
+     - +28.6 (+88.8)
+     - +32.0 (+92.2)
+     - -31.2 (-90.2)
+     - +3.0 (+3.0)
    * - sf_cold
-     - -56.7 (-92.7)
-     - +58.4 (+194.3)
-     - +62.8 (+181.6)
-     - -60.4 (-81.0)
-     - +3.9 (+61.9)
+     - -17.0 (-56.7)
+     - +17.1 (+58.4)
+     - +22.2 (+62.8)
+     - -21.1 (-60.4)
+     - +4.5 (+3.9)
    * - fs_cold
-     - -49.1 (-71.2)
-     - +50.9 (+179.2)
-     - +55.8 (+164.2)
-     - -53.2 (-57.1)
-     - +4.4 (+65.4)
+     - -13.7 (-49.1)
+     - +13.9 (+50.9)
+     - +19.8 (+55.8)
+     - -18.5 (-53.2)
+     - +5.3 (+4.4)
 
-At equal codes the two ladders now cancel within 4.4 fC. At unequal codes the charge falls to a
-third to a half, and what remains is the switches' own channel charge. A switch to sum that turns
-off pushes about half of its channel charge into sum, whatever its twin to dump does. A hand
-estimate of the rising trip at a = 7, b = 0 (four alpha switches off, one beta switch on, each
-with half of 8.5 fF/um2 x 8 um2 x 0.6 V) gives -61 fC, against -71.7 fC simulated at tt. On the
-plan's 650 fF at X this is a kick of up to 0.14 V, which A1 must absorb; the delay bench and the
-crossing rows judge it with the whole block.
+At unequal codes the charge falls to about a third, as the channel area does. At equal codes the
+two ladders still cancel within 5.3 fC. A switch to sum that turns off pushes about half of its
+channel charge into sum, whatever its twin to dump does. A hand estimate of the rising trip at
+a = 7, b = 0 (three switches' worth of charge, half of 8.5 fF/um2 x 2.42 um2 x 0.6 V each) gives
+-18.5 fC, against -22.2 fC simulated at tt. On the plan's 450 fF at X this is a kick of up to
+63 mV, which A1 must absorb; the delay bench and the crossing rows judge it with the whole block.
+The epsilon study sees a brief dip of X of up to 90 mV at a = b = 7 with 0.3 ns bit-line edges,
+because alpha's switches turn off ahead of beta's (``doc/epsilon.rst``).
 
 Faults
 ------
 
 ``divider_unit_mismatch`` (``tests/faults/divider_unit_mismatch.patch``) draws the alpha MSB
-branch's unit device 20% wider. In the CI run its extracted cell fails ``divider_error`` at every
-corner, with 0.177 LSB (ss_hot) to 0.190 LSB (fs_cold). Taken as resistors, the wider leg takes
-0.522 of the current instead of 0.5, which gives -0.17 LSB at code 3. ``mocd_switch_short`` is
+branch's unit device 20% wider. In the CI run at 4e9d8bf its extracted cell fails ``divider_error``,
+worst at fs_cold with -0.185 LSB, and 25 of its 80 values lie outside the row. Taken as
+resistors, the wider leg takes 0.522 of the current instead of 0.5, which gives -0.17 LSB at
+code 3. ``mocd_switch_short`` is
 caught by LVS and ``metal_spacing_cut`` by DRC (m1.2).
 
 Layout mutations that pass DRC and LVS
@@ -275,9 +387,14 @@ drc,lvs`` on it. All three pass both checks, so each test fails and stays on the
 misses (``tests/misses``). The test ``the_cases_fit_the_layout`` fails CI as soon as a case no
 longer finds its shape in the generated cell.
 
+The gap between neighbouring source and drain strips follows the row gap and the diffusion width,
+not the unit length. It is still 400 nm at the 2.2/1.1 um unit, and both shifts stay legal.
+
 We judge all three harmless. The figures below come from ``--only pex`` runs of the same
-configuration at 28f074b (2026-12-25), against the extracted cell of ``signoff run
-signoff/schmitt.toml``.
+configuration on the tree of 4e9d8bf (2026-12-25), against the unmodified cell that
+``signoff extract signoff/schmitt.toml mocd3`` extracted from the same tree on the same day. The
+wiring of a net is the sum of its extracted resistors, and a coupling is the sum of the capacitors
+between the two nets.
 
 .. list-table::
    :header-rows: 1
@@ -287,15 +404,15 @@ signoff/schmitt.toml``.
      - Change
      - Effect
    * - ``mcon_removed``
-     - One of the 11 mcons between XA_W2S's drain strip (net a_l2) and its met1 strap is
+     - One of the 6 mcons between XA_W2S's drain strip (net a_l2) and its met1 strap is
        removed.
-     - 10 cuts remain, and the a_l2 wiring rises from 95.90 ohm to 96.08 ohm, under 1 uV at
-       IREF/2.
+     - 5 cuts remain, and the a_l2 wiring rises from 156.64 ohm to 157.28 ohm, which is 3.2 uV
+       more at IREF/2 and 0.4% of the net's wiring.
    * - ``li1_shift_a``
      - XA_U2's drain strip (ain) is moved 65 nm toward the sum strip.
      - The gap falls from 400 nm to 335 nm (li.3 asks 170 nm), every contact stays enclosed, and
-       ain to sum coupling rises from 0.915 fF to 0.945 fF.
+       ain to sum coupling rises from 0.657 fF to 0.675 fF.
    * - ``li1_shift_b``
      - XB_W2S's source strip (sum) is moved 70 nm toward the bin strip.
-     - The gap falls to 330 nm, and bin to sum coupling rises from 0.915 fF to 0.949 fF, so the
-       two ladders differ by about 0.03 fF.
+     - The gap falls from 400 nm to 330 nm, and bin to sum coupling rises from 0.657 fF to
+       0.677 fF, so the two ladders differ by 0.020 fF.
