@@ -10,7 +10,7 @@ used.
 ## Set-up
 
     make          # builds raisize and writes every view under build/
-    make test     # device tables, the sign-off, the GBW probe, then the cargo tests
+    make test     # device tables, the sign-off, the GBW probe and epsilon studies, then the cargo tests
 
 These two commands are the whole set-up. They need:
 
@@ -65,7 +65,8 @@ view of an earlier run is left beside them. It refuses to start, and changes not
 folder holds anything other than `.spice`, `.gds` and `.lef` files.
 
 `make study-divider-unit` runs the unit-size study of the dividers (`doc/mocd.rst`), and `make
-study-epsilon` the epsilon study on the dividers of 8 um2 and 2.42 um2 units (`doc/epsilon.rst`).
+study-epsilon` the epsilon study on the dividers of 8 um2 and 2.42 um2 units (`doc/epsilon.rst`);
+`make test` runs the epsilon study, and `tests/epsilon_study.rs` judges it.
 `make amp` sizes A1 and A3 (`A1_GBW=...` sets A1's GBW), and `make study-gbw` probes A1 in its loop through M3
 and judges the probe with `tests/gbw_probe.rs` (`make test` runs the probe, and the cargo tests
 judge it). `make tables` runs the tables command, and `make study-op` the operating-point study of
