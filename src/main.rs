@@ -69,7 +69,7 @@ enum Command {
         /// Which study; only epsilon is built
         #[arg(long, allow_hyphen_values = true)]
         study: String,
-        /// An extracted divider netlist as LABEL=PATH, such as 8um2=build/study/epsilon/mocd3_8um2.spice
+        /// An extracted divider netlist as LABEL=PATH, such as 8um2=build/study/epsilon/units/8um2/mocd3.spice
         #[arg(long = "divider", allow_hyphen_values = true, required = true)]
         dividers: Vec<String>,
         /// Folder of amp_a1.spice and amp_a1.predicted

@@ -95,11 +95,13 @@ fn place(row: &BTreeMap<String, String>) -> String {
 
 /// Every edge of `kind` on `divider` that was refused, or measured off equation (10).
 fn misses(kind: &str, divider: &str) -> Vec<String> {
-    let mut found = Vec::new();
-    for row in results()
-        .iter()
+    let chosen: Vec<BTreeMap<String, String>> = results()
+        .into_iter()
         .filter(|r| r["loop"] == kind && r["divider"] == divider)
-    {
+        .collect();
+    assert!(!chosen.is_empty(), "results.csv has no {kind} on {divider}");
+    let mut found = Vec::new();
+    for row in &chosen {
         let predicted = number(row, "eq10_probe_pct");
         for edge in ["rising_pct", "falling_pct"] {
             match measured(row, edge) {

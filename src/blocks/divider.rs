@@ -58,10 +58,7 @@ impl DividerPair {
     pub fn with_unit_length(bits: u32, iref: f64, l: Nm) -> Result<Self> {
         Self::check_bits(bits)?;
         Self::check_iref(iref)?;
-        ensure!(
-            (UNIT_L_MIN..=UNIT_L_MAX).contains(&l) && l % GRID == 0,
-            "a unit length of {l} nm is outside {UNIT_L_MIN} nm to {UNIT_L_MAX} nm or off the {GRID} nm grid"
-        );
+        Self::check_unit_length(l as f64 * 1e-9)?;
         let drawn = iref / 10e-6 * ASPECT_AT_10UA * l as f64;
         let total = ((drawn / 10.0).round() as Nm * 10).max(mos::MIN_WIDTH);
         let fingers = (total + MAX_FINGER_WIDTH - 1) / MAX_FINGER_WIDTH;

@@ -232,8 +232,9 @@ impl Decks<'_> {
         deck
     }
 
-    /// The corner, the divider, A1 and the loop, with the operating point of the corner.
-    fn loop_head(&self, title: &str, case: &Case, bias: &Bias) -> String {
+    /// The corner, the divider, the study elements and A1, with the operating point of the
+    /// corner, ahead of the netlist `bench`.
+    fn head(&self, title: &str, case: &Case, bias: &Bias, bench: &str) -> String {
         let mut deck = format!("* raisize predict: epsilon study, {title}\n");
         deck += &self.kit.header(&case.corner, None);
         deck += &format!(".include {}\n", self.options.dividers[case.divider].netlist.display());
@@ -245,12 +246,12 @@ impl Decks<'_> {
             ".param vbias_level = {:e}\n.param m3_gate = {:e}\n.param iref = {IREF:e}\n",
             bias.vbias, bias.m3_gate
         );
-        deck += &format!(".include {}\n", self.bench("epsilon_loop.sp"));
+        deck += &format!(".include {}\n", self.bench(bench));
         deck
     }
 
     fn probe(&self, case: &Case, bias: &Bias) -> String {
-        let mut deck = self.loop_head("loop-gain probe at the rising trip", case, bias);
+        let mut deck = self.head("loop-gain probe at the rising trip", case, bias, "epsilon_loop.sp");
         deck += &case.kind.instance("yo");
         deck += &format!(
             "Vinj yo y dc 0 ac 1\nIinj 0 y dc 0 ac 0\nVq q 0 0\nIin 0 drive dc {:e}\n",
@@ -269,23 +270,12 @@ impl Decks<'_> {
     }
 
     fn capacitance(&self, case: &Case, bias: &Bias) -> String {
-        let mut deck = format!(
-            "* raisize predict: epsilon study, C_X part by part at {}\n",
-            case.corner.name
-        );
-        deck += &self.kit.header(&case.corner, None);
-        deck += &format!(".include {}\n", self.options.dividers[case.divider].netlist.display());
-        deck += &format!(".include {}\n", self.options.amp.join("amp_a1.spice").display());
-        deck += &format!(
-            ".param vbias_level = {:e}\n.param m3_gate = {:e}\n.param iref = {IREF:e}\n",
-            bias.vbias, bias.m3_gate
-        );
-        deck += &format!(".include {}\n", self.bench("epsilon_cx.sp"));
-        deck
+        let title = format!("C_X part by part at {}", case.corner.name);
+        self.head(&title, case, bias, "epsilon_cx.sp")
     }
 
     fn transient(&self, title: &str, case: &Case, bias: &Bias, drive: &str, step: f64, stop: f64) -> String {
-        let mut deck = self.loop_head(title, case, bias);
+        let mut deck = self.head(title, case, bias, "epsilon_loop.sp");
         deck += &case.kind.instance("y");
         deck += "xcompare y vbias q vdd comparator\n";
         deck += &format!("Iin 0 drive {drive}\n");
