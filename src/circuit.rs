@@ -98,6 +98,63 @@ impl MimCap {
     }
 }
 
+/// A poly resistor of the kit, drawn `w` wide and `l` long between its contacts.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum ResistorKind {
+    High,
+    ExtraHigh,
+}
+
+impl ResistorKind {
+    pub fn model(self) -> &'static str {
+        match self {
+            ResistorKind::High => pdk::RES_HIGH,
+            ResistorKind::ExtraHigh => pdk::RES_XHIGH,
+        }
+    }
+
+    /// Body ohms per um of length and the two heads' ohms at the narrowest width, from an
+    /// operating point of the kit's model at tt with 0.1 V across.
+    fn ohms(self) -> (f64, f64) {
+        match self {
+            ResistorKind::High => (995.5, 955.0),
+            ResistorKind::ExtraHigh => (7369.0, 115.0),
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Resistor {
+    pub kind: ResistorKind,
+    pub l: Nm,
+}
+
+impl Resistor {
+    pub const W: Nm = 350; // the narrowest width of both kinds
+
+    /// The length on the drawing grid whose nominal resistance is nearest `ohms`, at least 1 um.
+    pub fn of(kind: ResistorKind, ohms: f64) -> Resistor {
+        let (per_um, heads) = kind.ohms();
+        let l = ((ohms - heads) / per_um * 1e3 / pdk::GRID as f64).round() as Nm * pdk::GRID;
+        Resistor { kind, l: l.max(1000) }
+    }
+
+    /// Nominal resistance at tt.
+    pub fn resistance(&self) -> f64 {
+        let (per_um, heads) = self.kind.ohms();
+        heads + per_um * self.l as f64 * 1e-3
+    }
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct ResistorInstance {
+    pub name: String,
+    pub resistor: Resistor,
+    pub a: NetId,
+    pub b: NetId,
+    pub body: NetId,
+}
+
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct MimInstance {
     pub name: String,
@@ -114,6 +171,7 @@ pub struct Cell {
     pub ports: Vec<Port>,
     pub devices: Vec<MosInstance>,
     pub caps: Vec<MimInstance>,
+    pub resistors: Vec<ResistorInstance>,
     pub layout: Layout,
 }
 
@@ -176,12 +234,29 @@ impl Cell {
 }
 
 impl Cell {
-    pub fn add_mim(&mut self, name: &str, cap: MimCap, top: NetId, bottom: NetId) {
+    fn check_new_name(&self, name: &str) {
         assert!(
-            self.caps.iter().all(|c| c.name != name) && self.devices.iter().all(|d| d.name != name),
+            self.devices.iter().all(|d| d.name != name)
+                && self.caps.iter().all(|c| c.name != name)
+                && self.resistors.iter().all(|r| r.name != name),
             "device {name} added twice to {}",
             self.name
         );
+    }
+
+    pub fn add_resistor(&mut self, name: &str, resistor: Resistor, a: NetId, b: NetId, body: NetId) {
+        self.check_new_name(name);
+        self.resistors.push(ResistorInstance {
+            name: name.to_string(),
+            resistor,
+            a,
+            b,
+            body,
+        });
+    }
+
+    pub fn add_mim(&mut self, name: &str, cap: MimCap, top: NetId, bottom: NetId) {
+        self.check_new_name(name);
         self.caps.push(MimInstance {
             name: name.to_string(),
             cap,

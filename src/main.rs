@@ -5,6 +5,7 @@ use anyhow::{anyhow, bail, ensure, Context, Result};
 use clap::{Parser, Subcommand};
 
 use raisize::blocks::amp::{Amp, Role, Targets};
+use raisize::blocks::composite::{Composite, MAIN_AREA};
 use raisize::blocks::divider::{DividerPair, UNIT_L};
 use raisize::limits::{self, DEFAULT_LIMITS};
 use raisize::predict::epsilon::{self, Divider};
@@ -54,6 +55,9 @@ enum Command {
         /// Least phase margin at every corner, in degrees
         #[arg(long, allow_hyphen_values = true)]
         pm: String,
+        /// Area of each device of A1's main input pair, such as 15um2 (a1 only; 15 um2 by default)
+        #[arg(long, allow_hyphen_values = true)]
+        main_area: Option<String>,
         /// Folder of the device tables that `raisize tables` writes
         #[arg(long, default_value = "build/tables")]
         tables: PathBuf,
@@ -193,6 +197,7 @@ fn amp(
     gbw_text: &str,
     load_text: &str,
     pm_text: &str,
+    main_area_text: Option<&str>,
     tables_folder: &Path,
     limits_path: &Path,
     out: &Path,
@@ -203,30 +208,65 @@ fn amp(
     let pm = parse_quantity(pm_text, "deg").with_context(|| format!("--pm {pm_text}"))?;
     let targets = Targets { gbw, load, pm };
     targets.check()?;
+    let main_area = match (role, main_area_text) {
+        (Role::A1, None) => MAIN_AREA,
+        (Role::A1, Some(text)) => parse_quantity(text, "um2")
+            .and_then(|area| Composite::check_main_area(area).map(|_| area))
+            .with_context(|| format!("--main-area {text}"))?,
+        (Role::A3, Some(text)) => bail!("--main-area {text}: only A1 has a main pair"),
+        (Role::A3, None) => 0.0,
+    };
 
     let corners = limits::read_corners(limits_path)?;
     let tables = tables::load_all(tables_folder, &corners)?;
-    let sized = Amp::size(role, targets, &tables)?;
-
-    let command = format!("raisize amp --role {role_text} --gbw {gbw_text} --cl {load_text} --pm {pm_text}");
-    let cell = sized.build();
+    let mut command = format!("raisize amp --role {role_text} --gbw {gbw_text} --cl {load_text} --pm {pm_text}");
+    if let Some(text) = main_area_text {
+        command += &format!(" --main-area {text}");
+    }
     let folder = out.join("amp");
+
+    let (cell, predicted, summary) = match role {
+        Role::A1 => {
+            let sized = Composite::size(targets, main_area, &tables)?;
+            let cell = sized.build();
+            let worst = sized.worst();
+            let summary = format!(
+                "main pair {} x 5/0.5 um, aux pair {} x 10/8 um on loads {} x 10/8 um, Cc {:.0} fF, \
+                 {:.1} uA at rest, least phase margin {:.1} deg at {}",
+                sized.main_fingers,
+                sized.aux_fingers,
+                sized.load_fingers,
+                sized.cc.capacitance() * 1e15,
+                sized.quiescent() * 1e6,
+                worst.phase_margin,
+                worst.corner
+            );
+            (cell.clone(), sized.figures_text(&command, &cell), summary)
+        }
+        Role::A3 => {
+            let sized = Amp::size(role, targets, &tables)?;
+            let cell = sized.build();
+            let worst = sized.worst();
+            let summary = format!(
+                "input pair {} x 10/1 um, Cc {:.0} fF, {:.1} uA at rest, least phase margin {:.1} deg at {}",
+                sized.input_fingers,
+                sized.cc.capacitance() * 1e15,
+                sized.quiescent() * 1e6,
+                worst.phase_margin,
+                worst.corner
+            );
+            (cell.clone(), sized.figures_text(&command, &cell), summary)
+        }
+    };
     let files = [
         (format!("{}.spice", cell.name), raisize::write::spice::netlist(&cell)),
-        (format!("{}.predicted", cell.name), sized.figures_text(&command, &cell)),
+        (format!("{}.predicted", cell.name), predicted),
     ];
     let written = raisize::write::write_files(&folder, &files)?;
-
-    let worst = sized.worst();
     eprintln!(
-        "{}: {} devices, input pair {} x 10/1 um, Cc {:.0} fF, {:.1} uA at rest, least phase margin {:.1} deg at {}",
+        "{}: {} devices, {summary}",
         cell.name,
-        cell.devices.len() + cell.caps.len(),
-        sized.input_fingers,
-        sized.cc.capacitance() * 1e15,
-        sized.quiescent() * 1e6,
-        worst.phase_margin,
-        worst.corner
+        cell.devices.len() + cell.caps.len() + cell.resistors.len()
     );
     for path in written {
         println!("{}", path.display());
@@ -307,10 +347,11 @@ fn main() -> ExitCode {
             gbw,
             cl,
             pm,
+            main_area,
             tables,
             limits,
             out,
-        } => amp(role, gbw, cl, pm, tables, limits, out),
+        } => amp(&role, &gbw, &cl, &pm, main_area.as_deref(), &tables, &limits, &out),
         Command::Predict {
             study,
             dividers,

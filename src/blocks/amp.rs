@@ -1,5 +1,5 @@
-//! A1 and A3: a folded-cascode PMOS input stage with a class-AB output, sized by gm/ID from the
-//! device tables.
+//! A3: a folded-cascode PMOS input stage with a class-AB output, sized by gm/ID from the device
+//! tables. A1 is the composite of `blocks::composite`.
 //!
 //! The PMOS pair folds into NMOS sinks and cascodes. A PMOS mirror on the inverting side turns
 //! the pair's current into the output node A, which drives the PMOS output device. The mirror's
@@ -79,24 +79,18 @@ impl Role {
         }
     }
 
-    fn design(self) -> Design {
+    /// The folded design of a role; A1 is the composite of `blocks::composite`.
+    fn design(self) -> Result<Design> {
         match self {
-            Role::A1 => Design {
-                tail_units: 16,
-                branch_units: 2,
-                sink_gain: 8,
-                cascode_w: 10_000,
-                offset_limit: 0.75e-3,
-                drive: 25e-6,
-            },
-            Role::A3 => Design {
+            Role::A1 => bail!("A1 is the composite amplifier, which blocks::composite sizes"),
+            Role::A3 => Ok(Design {
                 tail_units: 8,
                 branch_units: 1,
                 sink_gain: 6,
                 cascode_w: 5000,
                 offset_limit: 1.0e-3,
                 drive: 10e-6,
-            },
+            }),
         }
     }
 }
@@ -217,7 +211,7 @@ impl Amp {
     pub fn size(role: Role, targets: Targets, corners: &[CornerTables]) -> Result<Amp> {
         targets.check()?;
         ensure!(!corners.is_empty(), "no corners to size for");
-        let design = role.design();
+        let design = role.design()?;
         ensure!(
             design.sink_limit() >= design.drive,
             "the output of {} sinks at most {}, below its {}",
@@ -349,11 +343,10 @@ impl Amp {
     /// The schematic. Ports: inp, inn, out, ibias (UNIT_CURRENT into the pin), vdd, vss.
     pub fn build(&self) -> Cell {
         let d = &self.design;
-        let about = match self.role {
-            Role::A1 => "A1, which holds the summing node X at VBIAS through M3",
-            Role::A3 => "A3, the follower that holds the dump node D at VBIAS",
-        };
-        let mut cell = Cell::new(&self.cell_name(), about);
+        let mut cell = Cell::new(
+            &self.cell_name(),
+            "A3, the follower that holds the dump node D at VBIAS",
+        );
         let inp = cell.port("inp", Direction::Input, Signal::Analog);
         let inn = cell.port("inn", Direction::Input, Signal::Analog);
         let out = cell.port("out", Direction::Output, Signal::Analog);

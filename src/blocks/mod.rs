@@ -1,2 +1,3 @@
 pub mod amp;
+pub mod composite;
 pub mod divider;

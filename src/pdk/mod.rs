@@ -69,6 +69,8 @@ impl Layer {
 pub const NFET_LVT: &str = "sky130_fd_pr__nfet_01v8_lvt";
 pub const PFET_LVT: &str = "sky130_fd_pr__pfet_01v8_lvt";
 pub const MIM: &str = "sky130_fd_pr__cap_mim_m3_1"; // top plate first
+pub const RES_HIGH: &str = "sky130_fd_pr__res_high_po";
+pub const RES_XHIGH: &str = "sky130_fd_pr__res_xhigh_po";
 
 /// Shortest channel that the project draws.
 pub const L_MIN: Nm = 350;

@@ -25,6 +25,11 @@ const VIEW_ENDINGS: [&str; 3] = [".spice", ".gds", ".lef"];
 pub fn write_views(cells: &[Cell], folder: &Path) -> Result<Vec<PathBuf>> {
     let mut views: Vec<(String, Vec<u8>)> = Vec::new();
     for cell in cells {
+        ensure!(
+            cell.resistors.is_empty(),
+            "{} holds resistors, which raisize does not draw yet",
+            cell.name
+        );
         views.push((format!("{}.spice", cell.name), spice::netlist(cell).into_bytes()));
         views.push((format!("{}.gds", cell.name), gds::bytes(cell)?));
         views.push((format!("{}.lef", cell.name), lef::text(cell)?.into_bytes()));

@@ -1,7 +1,7 @@
 use std::fmt::Write;
 
 use super::microns;
-use crate::circuit::Cell;
+use crate::circuit::{Cell, Resistor};
 use crate::layout::mos;
 use crate::pdk;
 
@@ -46,6 +46,20 @@ pub fn netlist(cell: &Cell) -> String {
             pdk::MIM,
             microns(cap.cap.w),
             microns(cap.cap.l)
+        )
+        .unwrap();
+    }
+    for resistor in &cell.resistors {
+        writeln!(
+            out,
+            "{} {} {} {} {} w={} l={}",
+            resistor.name,
+            net(resistor.a),
+            net(resistor.b),
+            net(resistor.body),
+            resistor.resistor.kind.model(),
+            microns(Resistor::W),
+            microns(resistor.resistor.l)
         )
         .unwrap();
     }
