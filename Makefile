@@ -4,7 +4,7 @@ IREF ?= 10u
 BITS ?= 3
 
 .PHONY: all tool layout edges tables amp test misses signoff signoff-edges clean study-charge study-op study-gbw \
-	study-gbw-runs study-divider-unit study-epsilon
+	study-gbw-runs study-divider-unit study-epsilon study-a1-offset
 
 all: layout
 
@@ -27,10 +27,11 @@ edges: tool
 tables: tool
 	$(RAISIZE) tables --lib lvt --vdd 1.2
 
-# A1's GBW and A3's load are the values that doc/amp.rst gives the reasons for.
-A1_GBW ?= 6MHz
+# A1's GBW and A3's load are the values that doc/amp.rst gives the reasons for. A1's load is
+# A2's input as the plan gives it, until A2 is measured.
+A1_GBW ?= 16MHz
 amp: tool
-	$(RAISIZE) amp --role a1 --gbw $(A1_GBW) --cl 300f --pm 60
+	$(RAISIZE) amp --role a1 --gbw $(A1_GBW) --cl 600f --pm 60
 	$(RAISIZE) amp --role a3 --gbw 1MHz --cl 1p --pm 60
 
 # The cargo tests come last, because some compare the predictions with the sign-off's benches,
@@ -89,15 +90,14 @@ study-op: layout tables
 	benches/study/operating_point
 
 # A1's predicted GBW against a loop-gain probe in its loop through M3 and C_X, on the design
-# and on copies with the compensation capacitor doubled and halved. tests/gbw_probe.rs judges the
+# and on copies with the Miller capacitor doubled and halved. tests/gbw_probe.rs judges the
 # runs: the design must land within 30% of the prediction, and both copies outside it.
 # Each run takes its corner from the header that `raisize tables` wrote for it.
 GBW_CORNERS := tt ss_hot fs_cold
 study-gbw-runs: amp
 	@set -e; for name in $(GBW_CORNERS); do \
 	  gbw=$$(awk -v c=$$name '$$1 == c ".gbw_mhz" { print $$3 * 1e6 }' build/amp/amp_a1.predicted); \
-	  cin=$$(awk -v c=$$name '$$1 == c ".input_cap_ff" { print $$3 * 1e-15 }' build/amp/amp_a1.predicted); \
-	  [ -n "$$gbw" ] && [ -n "$$cin" ] || { echo "$$name: no prediction in build/amp/amp_a1.predicted"; exit 1; }; \
+	  [ -n "$$gbw" ] || { echo "$$name: no prediction in build/amp/amp_a1.predicted"; exit 1; }; \
 	  for copy in design doubled halved; do \
 	    dir=build/study/gbw_probe/$$name/$$copy; \
 	    rm -rf $$dir; mkdir -p $$dir; \
@@ -106,7 +106,7 @@ study-gbw-runs: amp
 	    case $$copy in design) scale=1;; doubled) scale=2;; halved) scale=0.5;; esac; \
 	    awk -v s=$$scale '/^XCC / { for (i = 1; i <= NF; i++) if ($$i ~ /^l=/) $$i = "l=" substr($$i, 3) * s } { print }' \
 	      build/amp/amp_a1.spice > $$dir/amp_a1.spice; \
-	    printf '.csparam gbw_predicted = %s\n.csparam cin_predicted = %s\n' $$gbw $$cin > $$dir/prediction.spice; \
+	    printf '.csparam gbw_predicted = %s\n' $$gbw > $$dir/prediction.spice; \
 	    cp build/tables/$$name/corner.spice $$dir/; \
 	    (cd $$dir && ngspice -b $(CURDIR)/benches/study/gbw_probe.sp > ngspice.log 2>&1) \
 	      || { echo "$$name $$copy: ngspice failed, see $$dir/ngspice.log"; exit 1; }; \
@@ -117,6 +117,10 @@ study-gbw-runs: amp
 
 study-gbw: study-gbw-runs
 	$(CARGO) test --release --locked --test gbw_probe -- --include-ignored
+
+# The composite A1's offset on 200 seeds of another draw than the 40 of the sign-off, outside CI.
+study-a1-offset: amp
+	signoff sim signoff/schmitt.toml a1_offset --corner tt --samples 200 --seed 2 -j 4 --out build/study/a1_offset
 
 # The divider's unit device over seven lengths at W/L = 2: C at sum, the division error under
 # mismatch and the cell's area (doc/mocd.rst).

@@ -20,7 +20,8 @@ Ibin vdd bin {iref}
 xdivider ain bin x_divider d vdd 0 0 vdd vdd vdd vdd 0 0 0 0 0 0 vdd vdd vdd vdd 0 mocd3
 Va1 x x_a1 0
 Ibias vdd bias 0.5u
-xamp vbias x_a1 y bias vdd 0 amp_a1
+xamp vbias x_a1 xf y bias vdd 0 amp_a1
+Rleak xf 0 1t
 Vm3 x x_m3 0
 xm3 y gate x_m3 0 sky130_fd_pr__nfet_01v8_lvt w=4.8 l=1
 

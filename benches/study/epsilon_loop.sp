@@ -4,7 +4,7 @@
 * vbias_level, m3_gate and iref. A1 sits between vbias, x and y, and q comes from the comparator
 * or from a fixed source.
 .param cbench = 100f
-.param cy = 300f
+.param cy = 600f $ A2's input
 
 Vdd vdd 0 {vdd}
 Vbias vbias 0 {vbias_level}

@@ -58,10 +58,14 @@ impl Loop {
         }
     }
 
-    /// The instance lines of A1 between vbias, x and `out`.
+    /// The instance lines of A1 between vbias, x and `out`. The composite's filter end xf is on
+    /// a net of its own, with a 1 TOhm leak, because the filter's model allows a false operating
+    /// point with xf far above the rails (seen at sf_cold in the range bench).
     fn instance(&self, out: &str) -> String {
         match *self {
-            Loop::Day { .. } => format!("Ibias vdd bias 0.5u\nxamp vbias x {out} bias vdd 0 amp_a1\n"),
+            Loop::Day { .. } => {
+                format!("Ibias vdd bias 0.5u\nxamp vbias x xf {out} bias vdd 0 amp_a1\nRleak xf 0 1t\n")
+            }
             Loop::Integrator { gbw, p2 } => format!("xamp vbias x {out} vdd integrator gbw={gbw:e} p2={p2:e}\n"),
         }
     }
