@@ -4,7 +4,7 @@ IREF ?= 10u
 BITS ?= 3
 
 .PHONY: all tool layout edges tables amp test misses signoff signoff-edges clean study-charge study-op study-gbw \
-	study-gbw-runs study-divider-unit study-epsilon study-a1-offset
+	study-gbw-runs study-divider-unit study-epsilon study-a1-offset study-aux-signal
 
 all: layout
 
@@ -121,6 +121,11 @@ study-gbw: study-gbw-runs
 # The composite A1's offset on 200 seeds of another draw than the 40 of the sign-off, outside CI.
 study-a1-offset: amp
 	signoff sim signoff/schmitt.toml a1_offset --corner tt --samples 200 --seed 2 -j 4 --out build/study/a1_offset
+
+# A1's aux held at its operating point under a 1 MHz sine at sf_cold and fs_cold, at rest and at
+# the shift that nulls the mean of X_F (doc/amp.rst). It needs the divider of study-epsilon.
+study-aux-signal: amp
+	benches/study/aux_signal
 
 # The divider's unit device over seven lengths at W/L = 2: C at sum, the division error under
 # mismatch and the cell's area (doc/mocd.rst).
