@@ -174,19 +174,19 @@ was simulated on that cell.
         - -57.1
         - +65.4
 
-   A hand estimate of the rising trip at a = 7, b = 0 (half of the alpha ladder's channel charge
-   of 8.5 fF/um2 x 56 um2 x 0.7 V, less the seventh of the beta ladder's half that reaches sum
-   through its terminating switch) gives about -140 fC, against -119 fC simulated at tt. On the
-   plan's 400 fF at X, the charge at unequal codes moves X by 0.14 V to 0.67 V, far more than the
-   review assumed, because the ladder gate area is near three times its figure. The a = b = 7
-   column depends on the feed model: a disabled source-side feed rests near VDD and a disabled
-   sink-side feed at 0 V, so the two ladders start from different node voltages and do not cancel. The trip and delay benches must
-   run a = 7 with b = 0 and a = 0 with b = 7 at every corner, and the rows ``trip_crossings`` and
-   ``delay_crossings`` allow one crossing of VDD/2 per trip. Still open: whether A1 absorbs the
-   charge, or the block needs charge-cancelling devices at sum, is settled with the whole block,
-   and the rows ``schmitt:spec:trip_crossings`` and ``schmitt:spec:delay_crossings`` stay on the
-   pending list. The cell that followed keeps its ladder gates at VDD (R16), and its charge per
-   edge is given in ``doc/mocd.rst``.
+   A hand estimate of the rising trip at a = 7, b = 0 (half of the alpha ladder's channel charge of
+   8.5 fF/um2 x 56 um2 x 0.7 V, less the seventh of the beta ladder's half that reaches sum through
+   its terminating switch) gives about -140 fC, against -119 fC simulated at tt. On the plan's 400
+   fF at X, the charge at unequal codes moves X by 0.14 V to 0.67 V, far more than the review
+   assumed, because the ladder gate area is near three times its figure. The a = b = 7 column
+   depends on the feed model: a disabled source-side feed rests near VDD and a disabled sink-side
+   feed at 0 V, so the two ladders start from different node voltages and do not cancel. The trip
+   and delay benches must run a = 7 with b = 0 and a = 0 with b = 7 at every corner, and the rows
+   ``trip_crossings`` and ``delay_crossings`` allow one crossing of VDD/2 per trip. Still open:
+   whether A1 absorbs the charge, or the block needs charge-cancelling devices at sum, is settled
+   with the whole block, and the rows ``schmitt:spec:trip_crossings`` and
+   ``schmitt:spec:delay_crossings`` stay on the pending list. The cell that followed keeps its
+   ladder gates at VDD (R16), and its charge per edge is given in ``doc/mocd.rst``.
 
 Review of the divider landing
 -----------------------------
@@ -378,9 +378,10 @@ ss_hot. The same study then checked the fixes of R29 and R31 with an ideal A1 wh
 was limited. Their decks are not in this repository, and the table does not count their figures
 as runs of this project.
 
-All six findings of this round are open. The table names the work that will build each fix by
-what it builds, and the rows of ``signoff/pending`` that stand for it until then. Where a landed
-run already measures part of a finding, the table names the run and what it shows.
+R27, R28, R29 and R31 are partly built with the composite A1, and R26 and R30 are open. The table
+names the work that will build each fix by what it builds, and the rows of ``signoff/pending`` that
+stand for it until then. Where a landed run already measures part of a finding, the table names the
+run and what it shows.
 
 .. list-table::
    :header-rows: 1
@@ -411,14 +412,14 @@ run already measures part of a finding, the table names the run and what it show
      - Every pair is sized by the hand model with its loads, for 0.83 uA at 3 sigma at 250 uS.
        The aux of A1 takes 1,700 um2 a device, A2's Y-side device 380 um2 and each servo
        150 um2. C_Y stays 0.6 pF.
-     - Open. The composite A1 work sizes the aux pair, the A2 work the Y-side pair and the
-       bias-circuit work the servo pairs, each with its 40-seed sigma beside the hand model.
-       The pending rows are ``schmitt:spec:centre_shift``,
-       ``schmitt:spec:centre_shift_corners``, ``unbuilt:cell:a1``, ``unbuilt:amp``,
-       ``unbuilt:cell:a2`` and ``unbuilt:study:offset``. The only landed pairs are those of the
-       first A1 and A3. Under 40 seeds at tt they gave 0.642 mV and 0.959 mV of sigma, against
-       0.746 mV and 0.992 mV from the hand model with its loads (``.ci/run`` at 974fb2b,
-       ``doc/amp.rst``). That bears on the method and not on the new pairs.
+     - Partly built. The composite A1 sizes its aux pair and loads by the hand model with the
+       loads: the loads sit in weak inversion as the pair does and take a share near the pair's,
+       so the split of least area is 2000 um2 a pair device and 1440 um2 a load for 0.444 mV.
+       The sign-off's 40 seeds at tt give 0.349 mV and 200 seeds of another draw 0.373 mV
+       (``.ci/run`` at a47367f and ``make study-a1-offset``, ``doc/amp.rst``), 16% to 21%
+       below the model, as the first A1's were. A2's pair and the servo pairs are not built. The
+       pending rows are ``schmitt:spec:centre_shift``, ``schmitt:spec:centre_shift_corners``,
+       ``unbuilt:cell:a1``, ``unbuilt:amp``, ``unbuilt:cell:a2`` and ``unbuilt:study:offset``.
    * - R28, the loop's stability rule dropped a pole
      - high
      - The Miller zero of the main amplifier is nulled, the loop is budgeted on its three poles,
@@ -426,19 +427,18 @@ run already measures part of a finding, the table names the run and what it show
        40 degrees inside the loop at every corner. ``a1_gbw`` stays at 49 MHz. After a
        feasibility study at the review, the budget takes A1 at 29 MHz at ss_hot (5.5 ns) and A2
        at 4.5 ns, for an epsilon of 4.2% at ss_hot.
-     - Open. The divider units are 2.2/1.1 um since 4e9d8bf, the smallest that the mismatch row
-       allows, and the ladder puts 286.5 fF on X at ss_hot against its 250 fF line
-       (``doc/mocd.rst``). ``make study-epsilon`` on the tree of 4e9d8bf runs the three-pole
-       loop with an integrator of the feasibility study's GBW and p2 in A1's place. Its probe
-       gives 49.9 and 49.4 degrees at ss_hot and tt with the new divider (C_X 398 fF without an
-       A1 input) and 39.4 and 37.9 degrees with the 8 um2 units (923 fF), against the plan's
-       48.2 degrees at 450 fF and 34.3 degrees at 1030 fF. With the old divider the loop rings
-       into the next edge above 2 MHz (``doc/epsilon.rst``). The composite A1 work adds the row
-       ``a1_loop_phase_margin`` and reruns ``make study-gbw`` on the composite. The pending rows
-       are ``schmitt:spec:a1_gbw``, ``schmitt:spec:a1_gbw/schematic``,
-       ``schmitt:spec:opening_error``, ``unbuilt:study:gbw`` and
-       ``unbuilt:fault:cc_quadrupled``. A1 of the day, at 4.3 MHz to 5.6 MHz in its loop
-       (``doc/amp.rst``), is far slower than the finding's A1 and puts 1067 fF of its own on X.
+     - Partly met. The composite's Miller zero is nulled by a resistor, and the row
+       ``a1_loop_phase_margin`` (``benches/amp_a1_loop.sp``, 386.5 fF at X, 600 fF at Y) reads
+       52.1 to 82.9 degrees (``.ci/run`` at a47367f). The plan's three poles with the probe's
+       GBW, the predicted p2, R3 and C_X give 71.5 degrees at tt against 65.7 measured, which
+       ``tests/predicted.rs`` holds within 10 degrees. The composite's GBW is 14.6 MHz to
+       24.2 MHz open loop and 8.5 MHz to 17.0 MHz read in its loop, against the 29 MHz that the
+       budget takes at ss_hot, so the opening row's A1 share is missed (epsilon 5.9% to 19.0% at
+       1 MHz at ss_hot in ``make study-epsilon``, ``doc/amp.rst``). ``a1_gbw`` stays pending after
+       three attempts with the composite. ``unbuilt:study:gbw`` stays open, because the hand
+       model of the GBW lands 30% to 47% above the probe. The pending rows are
+       ``schmitt:spec:a1_gbw``, ``schmitt:spec:a1_gbw/schematic``, ``schmitt:spec:opening_error``,
+       ``unbuilt:study:gbw`` and ``unbuilt:fault:cc_quadrupled``.
    * - R29, the aux integrator settles on the clipped mean of X
      - high
      - A clamp from Y to X keeps A1 in its range to 2.5 IREF. It is a diode-connected
@@ -446,17 +446,13 @@ run already measures part of a finding, the table names the run and what it show
        sf_cold and fs_cold with the aux's capacitor scaled down until its loop settles, and
        holds the trips within 0.05 LSB of the slow-ramp ones. The next lever is to freeze the
        aux near a rail.
-     - Open. The composite A1 work builds the aux, the clamp and the study of the aux under a
-       signal. ``make study-epsilon`` on the tree of 4e9d8bf reports A1's swing at the sine's
-       peaks (``doc/epsilon.rst``). With the integrator in A1's place and no clamp, X falls 2.2 mV
-       (ss_hot) to 6.3 mV (tt) below VBIAS at the negative peak at 100 kHz and 8.3 mV to 12.2 mV
-       at 1 MHz, where M3 cannot carry the 22 uA, and at tt Y runs into the integrator's limit.
-       A1 thus leaves its linear range at both corners studied, and the clamp is needed. The
-       pending rows are ``unbuilt:cell:a1``, ``schmitt:spec:opening_error`` and
-       ``schmitt:spec:trip_error``. The study of the aux under a signal has no row on the
-       pending list yet. One landed figure shows the cause. ``make study-op`` gives M3
-       16.9 uA (fs_cold) to 21.9 uA (ss_hot) into X with Y at VDD, against the sine's 22 uA
-       (``doc/operating_point.rst``).
+     - Partly built. The clamp (2/1 um) is in A1's netlist. With 25 uA drawn out of X it takes
+       3.7 uA to 8.7 uA and X stays within 0.054 mV of VBIAS at every corner, and at rest it
+       leaks 81.7 pA at ss_hot (``benches/amp_a1_range.sp``, ``.ci/run`` at a47367f). Under
+       the 1 MHz sine in ``make study-epsilon`` the composite does not reach the clamp in time,
+       and X falls 18 mV to 26 mV below VBIAS at the low peak. ``make study-aux-signal`` settles the aux on the mean of X_F under that sine at sf_cold and fs_cold, and the trips move by -0.49 to -0.64 LSB against the plan's 0.05 LSB, because X sits 4.2 mV to 4.8 mV above VBIAS on average (``doc/amp.rst``). The plan's study, with the aux capacitor scaled down, was not run, because the aux then oscillates, and the next lever, the aux's tail switched off near a rail, was not tried. The pending
+       rows are ``unbuilt:cell:a1``, ``schmitt:spec:opening_error`` and
+       ``schmitt:spec:trip_error``.
    * - R30, the sum-against-dump line ignored its own measurement
      - medium
      - The budget line is 0.06 LSB for 0.3 mV of systematic X_F - D. A3 follows X_F and senses D
@@ -478,16 +474,16 @@ run already measures part of a finding, the table names the run and what it show
        VBIAS_MIN becomes X - Y at 25 uA plus 50 mV (about 150 mV to 165 mV), and the stack is
        re-sized to raise VBIAS by about 40 mV. A project row holds X within 5 mV of VBIAS with
        25 uA into and out of X at every corner.
-     - Open. The composite A1 work builds an output that sinks 25 uA down to that Y and a DC
-       range bench at 25 uA into and out of X. The bias-circuit work re-sizes the stack and adds
-       the rows for VBIAS in its window and for X within 5 mV of VBIAS. The pending rows are
-       ``unbuilt:cell:a1``, ``unbuilt:cell:vbias``, ``schmitt:spec:a1_sink_current``,
-       ``schmitt:spec:trip_crossings`` and ``schmitt:spec:opening_error``. The landed VBIAS
-       shows the shortfall. ``make study-op`` gives 137.0 mV at fs_cold and 154.2 mV at sf_cold
-       (``doc/operating_point.rst``), at or below the new VBIAS_MIN, and that note's margin of
-       41.0 mV is taken against the third plan's VBIAS_MIN. A1's landed sink current (27.7 uA
-       to 31.7 uA with Y held at 0.1 V, ``doc/amp.rst``) is taken outside the loop with 200 mV
-       of overdrive and does not bear on the floor in the loop.
+     - Partly met. The composite sinks 25 uA with Y down to 57.7 mV, through a booster that
+       follows node A. With 25 uA into X the loop holds X within 0.02 mV of VBIAS at every
+       corner, and with 25 uA out of X within 0.054 mV (rows ``a1_range_in`` and
+       ``a1_range_out``, ``.ci/run`` at a47367f). By those figures VBIAS_MIN is 124.5 mV to
+       159.1 mV, and the stack of today clears it by 7.7 mV (fs_cold) to 89.6 mV, less than the
+       plan's 40 mV at fs_cold, ss_hot and sf_cold. The bias-circuit work re-sizes the stack. The
+       loop holds X only at DC: at the sine's peaks and in the 10 ns reset step X leaves VBIAS by
+       tens to hundreds of millivolts (``doc/amp.rst``). The pending rows are
+       ``unbuilt:cell:a1``, ``unbuilt:cell:vbias``, ``schmitt:spec:trip_crossings`` and
+       ``schmitt:spec:opening_error``, and the A1 rows until A1 is laid out.
 
 The reviewer also found A2's 20 uA short for a folded first stage with a 1 ns cascade, and the
 tail of the nulling pair in no line of the current budget. The plan now gives A2 22 uA and

@@ -18,17 +18,18 @@ The study
 ``raisize predict --study epsilon`` on both. ``make test`` runs it, and ``tests/epsilon_study.rs``
 judges its results. The loop of each run holds:
 
-- A1 between VBIAS and X, either A1 of the day (``build/amp/amp_a1.spice``, the folded A1 of
-  ``doc/amp.rst``) or an integrator with the GBW and second pole of the main amplifier that fits
-  A1's current: 29 MHz and 75 MHz at ss_hot, 36 MHz and 97 MHz at tt. The integrator is a study
-  element (``benches/study/epsilon_parts.sp``) with a DC gain of 1e4, a 100 ohm output and its
-  state held between 50 mV and VDD - 100 mV.
+- A1 between VBIAS and X, either A1 of the day (``build/amp/amp_a1.spice``, since 2026-12-25 the
+  composite A1 of ``doc/amp.rst``, before it the folded one) or an integrator with the GBW and
+  second pole of the main amplifier that fits A1's current: 29 MHz and 75 MHz at ss_hot, 36 MHz
+  and 97 MHz at tt. The integrator is a study element (``benches/study/epsilon_parts.sp``) with a
+  DC gain of 1e4, a 100 ohm output and its state held between 50 mV and VDD - 100 mV.
 - M3 (4.8/1 um) with its gate at the operating point of the constant-R3 servo of
   ``doc/operating_point.rst``. The gate is fixed in the transients, because the servo's ideal
   amplifier rings numerically there.
 - The extracted divider at a = b = 7, each ladder fed 10 uA, its dump on D, its bit lines driven
   from Q through drivers with 0.3 ns edges.
-- The bench's 100 fF at X, 300 fF at Y (A1's design load), and D held on VBIAS by an ideal A3.
+- The bench's 100 fF at X, 600 fF at Y (A2's input as the plan gives it, 300 fF in the run of
+  4e9d8bf below), and D held on VBIAS by an ideal A3.
 - VBIAS from the stack of the day plus 40 mV, as the fourth plan raises it (R31): 231.9 mV at tt,
   216.8 mV at ss_hot and 177.0 mV at fs_cold.
 - An ideal comparator on Y against VBIAS. It decides within about 0.1 ns with 0.5 mV of
@@ -60,8 +61,9 @@ calculation (2.293%).
 Results
 -------
 
-All figures below come from ``make study-epsilon`` on the tree of 4e9d8bf (2026-12-25), 106
-ngspice runs in 4 min 10 s on eight cores.
+The figures of this section and the next come from ``make study-epsilon`` on the tree of 4e9d8bf
+(2026-12-25), 106 ngspice runs in 4 min 10 s on eight cores, with the folded A1 and 300 fF at Y.
+The section on the composite gives the run that replaced it.
 
 .. list-table:: The loop at the rising trip, by the loop-gain probe
    :header-rows: 1
@@ -184,15 +186,27 @@ as the fourth plan expects.
 A1 of the day in its loop
 -------------------------
 
-A1 of the day gives no figure. Its slow ramp switches 124 to 282 times at each trip on either
-divider, and every sine half-period holds 0 to 23 switchings, so every edge is refused
-(``doc/epsilon_a1_2_42um2.svg`` shows equation (10) alone: 9.9% to 12.6% at 1 MHz). After each
-decision the divider steps 20 uA into X, X rises by up to 150 mV in 20 ns, and Y follows it up
-through M3 faster than the 5 MHz to 7 MHz A1 can pull it down, so Y crosses back over VBIAS once
-the comparator's hold has run out. The loop relaxes around the trip with a period of about 60 ns
-at tt. The integrator, with its stiff output, moves Y away at once. This is listed as the known
-miss ``a1_of_the_day_switches_once_an_edge_in_its_loop`` until the composite A1 replaces A1 of the
-day.
+The folded A1 gave no figure. Its slow ramp switched 124 to 282 times at each trip on either
+divider, and every sine half-period held 0 to 23 switchings, so every edge was refused. After each
+decision the divider stepped 20 uA into X, X rose by up to 150 mV in 20 ns, and Y followed it up
+through M3 faster than the 5 MHz to 7 MHz A1 could pull it down, so Y crossed back over VBIAS once
+the comparator's hold had run out.
+
+The composite in its loop
+-------------------------
+
+``make study-epsilon`` in ``.ci/run`` at a47367f ran the composite A1 with 600 fF at Y. It
+switches once each way on the slow ramp on both dividers, but its trips sit at +10.73 uA to
++11.31 uA and -8.70 uA to -9.32 uA, and its opening error at 1 MHz on the chosen divider is 7.00%
+and 12.25% at tt, 5.91% and 18.98% at ss_hot and 5.07% and 10.86% at fs_cold (rising and falling),
+against 5.27%, 7.65% and 4.73% from equation (10) at the probe's GBW of 12.6 MHz, 8.7 MHz and
+14.0 MHz. Edges above 1 MHz (ss_hot) or 2 MHz are refused. ``doc/amp.rst`` gives the causes: a GBW
+well below the 29 MHz of the integrator, a main amplifier whose own resistance at node A shifts
+the trips while the aux cannot follow, and an output that does not reach the clamp or the full
+sink at the peaks. The listed miss ``a1_of_the_day_switches_once_an_edge_in_its_loop`` stays with
+these figures. In the same run the integrator rows on the chosen divider, now with 600 fF at Y,
+give 2.199% and 2.286% at ss_hot and 1.770% and 1.892% at tt at 1 MHz, and 49.6 and 49.1 degrees,
+within 0.3 degrees and 0.03 points of the run of 4e9d8bf.
 
 C_X by part
 -----------
@@ -219,6 +233,10 @@ trip) and alpha at code 7, and reads each part's current through its own 0 V sou
      - 1067.0, 1065.6
      - 1067.0, 1065.6
      - 50 (the composite's main pair)
+   * - the composite's input, with the filter's end (``.ci/run`` at a47367f)
+     - 99.2, 32.8
+     - 99.2, 32.8
+     - 50
    * - M3's source side
      - 11.8, 11.8
      - 11.8, 11.8
@@ -249,16 +267,18 @@ What is left to reach 5%
 
 At 1 MHz the integrator loop at 29 MHz gives 2.26% at ss_hot on the chosen divider, 5.4 ns of the
 12 ns that 5% allows, against the plan's 5.5 ns for A1. That leaves 6.6 ns for A2 and the margin,
-against the plan's 4.5 ns and 2.0 ns. The figures rest on an A1 that does not exist yet. Three
-things stand between them and the block:
+against the plan's 4.5 ns and 2.0 ns. The composite A1 reaches 8.7 MHz to 14.0 MHz in this loop
+(``doc/amp.rst``), so A1 alone takes 5.9% to 19.0% at ss_hot, and three things stand between it
+and the budget:
 
-- A1 of the day is far too slow (equation (10): 11.1% at ss_hot) and does not switch cleanly in
-  its loop. The composite A1 must reach about 29 MHz with a main pair of about 50 fF.
-- C_X with the chosen divider is 1465 fF at ss_hot, of which 1067 fF is A1 of the day's input
-  pair. Without it the loop has about 400 fF, plus the clamp and the bus to come, against the
-  budget's 450 fF. The ladder's 287 fF stands 37 fF over its 250 fF line, because the mismatch row
-  allows no smaller unit (``doc/mocd.rst``).
-- A1 leaves its range at the negative peak, which moves X by 2 mV to 12 mV, and the clamp must
-  hold it.
+- Its GBW, at 16 MHz by the model and 8.7 MHz read in the loop at ss_hot, against 29 MHz.
+- Its trips, 0.68 uA to 1.30 uA beyond IREF on the slow ramp, from node A's own resistance while
+  the aux holds the operating point of rest.
+- Its output at the sine's peaks, which reaches neither the clamp nor the booster's full sink in
+  time, so that X leaves VBIAS by 18 mV to 92 mV.
+
+C_X is no longer among them. The composite puts 99 fF on X at 1 MHz and 33 fF at 30 MHz at ss_hot,
+against 1067 fF for A1 of the day, so C_X with the chosen divider is about 500 fF at 1 MHz and
+430 fF at 30 MHz.
 
 The opening row itself stays pending until the whole block exists.

@@ -56,7 +56,7 @@ listed.
 | command | what it does |
 |---|---|
 | `raisize schmitt --iref 10u --bits 3 --out build/` | writes the cells of the Schmitt trigger under `build/schmitt/` as `.spice`, `.gds` and `.lef`, for IREF of 1 uA to 100 uA and 1 to 6 bits; `--unit-length` sets the length of the dividers' unit device (0.35 um to 4 um, W/L 2 at 10 uA, 1.1 um by default) |
-| `raisize amp --role a1 --gbw 6MHz --cl 300f --pm 60` | sizes A1 (or A3 with `--role a3`) by gm/ID from the tables and writes `build/amp/amp_a1.spice` with its predicted figures in `amp_a1.predicted` (`doc/amp.rst`) |
+| `raisize amp --role a1 --gbw 16MHz --cl 600f --pm 60` | sizes A1, the offset-stabilised composite (`--main-area` sets its main pair, 5 um2 to 100 um2), or A3 with `--role a3`, by gm/ID from the tables and writes `build/amp/amp_a1.spice` with its predicted figures in `amp_a1.predicted` (`doc/amp.rst`) |
 | `raisize predict --study epsilon --divider LABEL=NETLIST ...` | runs the A1 loop alone under a sine with each extracted divider and prints the opening error beside equation (10), with SVG plots, under `build/study/epsilon/` (`doc/epsilon.rst`) |
 | `raisize tables --lib lvt --vdd 1.2` | sweeps `nfet_01v8_lvt` and `pfet_01v8_lvt` at every corner of `signoff/schmitt.limits.toml` and writes gm/ID tables and threshold spreads under `build/tables/CORNER/`, checking one lookup a corner and device against an operating point |
 
@@ -69,7 +69,9 @@ study-epsilon` the epsilon study on the dividers of 8 um2 and 2.42 um2 units (`d
 `make test` runs the epsilon study, and `tests/epsilon_study.rs` judges it.
 `make amp` sizes A1 and A3 (`A1_GBW=...` sets A1's GBW), and `make study-gbw` probes A1 in its loop through M3
 and judges the probe with `tests/gbw_probe.rs` (`make test` runs the probe, and the cargo tests
-judge it). `make tables` runs the tables command, and `make study-op` the operating-point study of
+judge it). `make study-a1-offset` runs A1's offset bench on 200 seeds at tt, outside CI, and
+`make study-aux-signal` the trips under a 1 MHz sine with the composite's aux settled on the
+mean of X_F against the aux at rest (`doc/amp.rst`). `make tables` runs the tables command, and `make study-op` the operating-point study of
 `doc/operating_point.rst` on top of it. `make edges` writes the cells at the edges of the
 accepted range (1 and 6 bits at 10 uA, 3 bits at 1 uA and 100 uA) under `build/edges/`, and
 `make signoff-edges` signs each off with `signoff/edges/schmitt.toml`; `make test` runs both.
