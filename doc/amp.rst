@@ -721,7 +721,7 @@ input overdriven by 200 mV, which steers the whole tail (at 100 mV the off side 
 1 uA). A1's output is held at VDD/2 when sourcing and at 0.1 V when sinking, and A3's at a copy
 of VBIAS. The offset benches run each amplifier as a follower of VBIAS.
 
-.. list-table:: A1 on its schematic
+.. list-table:: The first A1 on its schematic
    :header-rows: 1
 
    * - Figure

@@ -263,17 +263,13 @@ impl Amp {
             amp.predictions.push(prediction);
         }
         let worst = amp.worst();
-        ensure!(
-            worst.phase_margin >= targets.pm,
-            "the phase margin of {} degrees cannot be met at {}: the hand model gives {:.1} degrees \
-             with a GBW of {} into {} (output pole at {})",
-            targets.pm,
-            worst.corner,
+        check_margin(
+            &targets,
+            &worst.corner,
             worst.phase_margin,
-            format_quantity(worst.gbw, "Hz"),
-            format_quantity(targets.load, "F"),
-            format_quantity(worst.output_pole, "Hz")
-        );
+            worst.gbw,
+            worst.output_pole,
+        )?;
         Ok(amp)
     }
 
@@ -464,6 +460,21 @@ impl Amp {
     pub fn input_area(&self) -> f64 {
         self.input_fingers as f64 * um(INPUT_FINGER) * um(INPUT_L)
     }
+}
+
+/// Refuses a design whose least phase margin of the hand model, `margin` at `corner` with `gbw`
+/// and an output pole at `pole`, is below the asked one.
+pub fn check_margin(targets: &Targets, corner: &str, margin: f64, gbw: f64, pole: f64) -> Result<()> {
+    ensure!(
+        margin >= targets.pm,
+        "the phase margin of {} degrees cannot be met at {corner}: the hand model gives {margin:.1} degrees \
+         with a GBW of {} into {} (output pole at {})",
+        targets.pm,
+        format_quantity(gbw, "Hz"),
+        format_quantity(targets.load, "F"),
+        format_quantity(pole, "Hz")
+    );
+    Ok(())
 }
 
 /// Area in um2 of each input device for an input-referred sigma of `limit` V, from the

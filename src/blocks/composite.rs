@@ -18,12 +18,11 @@ use std::fmt::Write as _;
 
 use anyhow::{bail, ensure, Context, Result};
 
-use super::amp::{compensation, gate_area, Targets};
+use super::amp::{check_margin, compensation, gate_area, Targets};
 use crate::circuit::{Cell, Direction, MimCap, Mos, MosKind, NetId, Resistor, ResistorKind, Signal};
 use crate::layout::mos::terminals;
 use crate::pdk::Nm;
 use crate::sizing::tables::{CornerTables, Device, Table, VDS_LOW};
-use crate::units::format_quantity;
 
 // LIMITS OF THE COMMAND
 pub const MAIN_AREA: f64 = 15.0; // um2, each device of the main pair
@@ -201,17 +200,7 @@ impl Composite {
         }
 
         let worst = composite.worst();
-        ensure!(
-            worst.phase_margin >= targets.pm,
-            "the phase margin of {} degrees cannot be met at {}: the hand model gives {:.1} degrees \
-             with a GBW of {} into {} (output pole at {})",
-            targets.pm,
-            worst.corner,
-            worst.phase_margin,
-            format_quantity(worst.gbw, "Hz"),
-            format_quantity(targets.load, "F"),
-            format_quantity(worst.p2, "Hz")
-        );
+        check_margin(&targets, &worst.corner, worst.phase_margin, worst.gbw, worst.p2)?;
         if let Some(short) = composite
             .predictions
             .iter()
