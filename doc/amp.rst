@@ -334,9 +334,10 @@ The plan's table of three poles, with the probe's GBW reading (12.6 MHz), the pr
 ``tests/predicted.rs`` holds that comparison within 10 degrees, and checks the three-pole sum on
 three rows of the plan's table to 0.15 degrees.
 
-The GBW read in the loop (8.5 MHz to 17.0 MHz) is 0.53 to 0.84 of the open-loop bench's unity
-crossing, because that crossing sits above the nulling zero, which lifts the gain, and in the
-loop Y carries C_X through M3 as well.
+The GBW read in the loop (8.5 MHz to 17.0 MHz) is 0.58 to 0.77 of the open-loop bench's unity
+crossing, because that crossing sits above the nulling zero, which lifts the gain there. The
+open-loop gain at 1 MHz gives about the loop's figure (8.9 MHz at ss_hot and 13.1 MHz at tt, in a
+trial with plain ngspice).
 
 Wind-up and recovery
 ~~~~~~~~~~~~~~~~~~~~
@@ -390,7 +391,8 @@ X against VBIAS before and 2 us after.
      - 581
      - 362
 
-All but the last are missed at some corner, and they stay on the pending list with these figures.
+The first three rows are missed at some corner, and they stay on the pending list with these
+figures. The fourth is met.
 The main amplifier cannot follow a 25 uA step of 10 ns on 386.5 fF. X runs 268 mV to 581 mV away
 before the output turns, and at release it swings the other way by 96 mV to 142 mV. The filter
 keeps a microsecond-scale tail of those swings, so 2 us after the step X_F still sits 1 mV to
@@ -448,7 +450,8 @@ are listed misses (``the_design_lands_within_30_percent_of_the_prediction`` and
 gm is as the tables give it (63.5 uS at tt). Less of it reaches the capacitor. The fold node
 loses part of the signal to the pair's own conductance at L = 0.5 um and to the nulling pair,
 against a cascode of 1.25 uA, and the mirror's output device sits at |VDS| of 0.18 V to 0.24 V,
-where it passes 70% to 81% of its side's signal. At ss_hot both losses are largest. In its loop
+where it passes 70% to 81% of its side's signal (operating points read in a trial with plain
+ngspice). At ss_hot both losses are largest. In its loop
 the crossover (10.9 MHz to 15.6 MHz) lies above the GBW reading, because the nulling zero lifts
 the gain near the crossover, the reverse of the 20% to 90% understatement that the plan found
 with an ideal A1.
@@ -571,17 +574,17 @@ the generator and of a hand-written composite, and their decks are not kept.
    * - Attempt
      - GBW and margin, open loop into 0.6 pF
      - Why it was left
-   * - 1: mirror ratio 8, 1.4 uA a branch, Cc 0.4 pF, a 30 kOhm nulling resistor
-     - 22.7 MHz to 30.8 MHz, 58.2 to 68.1 degrees
+   * - 1: mirror ratio 7, 1.75 uA a branch, Cc 0.33 pF, a 30 kOhm nulling resistor
+     - 24.7 MHz to 30.8 MHz, 58.2 to 68.1 degrees
      - The resistor put the zero far below the output pole, so the gain crossed one on the zero's
-       shelf; 58 degrees at ff_cold and 26 uA at ss_hot
+       shelf; 58.2 degrees at ff_cold and 25.9 uA at ss_hot
    * - 2: mirror ratio 9, 1.25 uA a branch, Cc 0.4 pF, 10 kOhm
      - 27.2 MHz to 32.2 MHz, 63.5 to 78.0 degrees
      - 26.2 uA at rest at fs_cold, over the row, and a nulling tail of 1.5 uA, below five sigma of
        the main amplifier
    * - 3: this note, mirror ratio 6, Cc 538 fF, 8.9 kOhm, sink booster
      - 14.6 MHz to 24.2 MHz, 65.7 to 97.1 degrees
-     - Kept. It meets every other row of A1 on its schematic
+     - Kept. On its schematic it meets A1's other rows except the wind-up rows
 
 Three attempts miss the row, so it stays on the pending list with the best figure of the kept
 design, 14.6 MHz at ss_hot. The output pole is the limit. At 7.5 uA the two output devices give
