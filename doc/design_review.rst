@@ -450,9 +450,14 @@ run and what it shows.
        3.7 uA to 8.7 uA and X stays within 0.054 mV of VBIAS at every corner, and at rest it
        leaks 81.7 pA at ss_hot (``benches/amp_a1_range.sp``, ``.ci/run`` at a47367f). Under
        the 1 MHz sine in ``make study-epsilon`` the composite does not reach the clamp in time,
-       and X falls 18 mV to 26 mV below VBIAS at the low peak. ``make study-aux-signal`` settles the aux on the mean of X_F under that sine at sf_cold and fs_cold, and the trips move by -0.49 to -0.64 LSB against the plan's 0.05 LSB, because X sits 4.2 mV to 4.8 mV above VBIAS on average (``doc/amp.rst``). The plan's study, with the aux capacitor scaled down, was not run, because the aux then oscillates, and the next lever, the aux's tail switched off near a rail, was not tried. The pending
-       rows are ``unbuilt:cell:a1``, ``schmitt:spec:opening_error`` and
-       ``schmitt:spec:trip_error``.
+       and X falls 18 mV to 26 mV below VBIAS at the low peak. ``make study-aux-signal`` (on
+       the tree of 8ccc800) settles the aux on the mean of X_F under that sine at sf_cold and
+       fs_cold, and the trips move by -0.49 to -0.64 LSB against the plan's 0.05 LSB, because X
+       sits 4.2 mV to 4.8 mV above VBIAS on average (``doc/amp.rst``). The plan's form of the
+       study, with the aux capacitor scaled down, cannot settle, because the aux then oscillates
+       past its second pole (trials with plain ngspice). The next lever, the aux's tail switched
+       off near a rail, was not tried. The pending rows are ``unbuilt:cell:a1``,
+       ``schmitt:spec:opening_error`` and ``schmitt:spec:trip_error``.
    * - R30, the sum-against-dump line ignored its own measurement
      - medium
      - The budget line is 0.06 LSB for 0.3 mV of systematic X_F - D. A3 follows X_F and senses D
