@@ -215,11 +215,7 @@ impl Cell {
     /// Adds a device and returns its index.
     #[allow(clippy::too_many_arguments)]
     pub fn add_mos(&mut self, name: &str, mos: Mos, drain: NetId, gate: NetId, source: NetId, bulk: NetId) -> usize {
-        assert!(
-            self.devices.iter().all(|d| d.name != name),
-            "device {name} added twice to {}",
-            self.name
-        );
+        self.check_new_name(name);
         self.devices.push(MosInstance {
             name: name.to_string(),
             mos,

@@ -229,33 +229,14 @@ fn amp(
         Role::A1 => {
             let sized = Composite::size(targets, main_area, &tables)?;
             let cell = sized.build();
-            let worst = sized.worst();
-            let summary = format!(
-                "main pair {} x 5/0.5 um, aux pair {} x 10/8 um on loads {} x 10/8 um, Cc {:.0} fF, \
-                 {:.1} uA at rest, least phase margin {:.1} deg at {}",
-                sized.main_fingers,
-                sized.aux_fingers,
-                sized.load_fingers,
-                sized.cc.capacitance() * 1e15,
-                sized.quiescent() * 1e6,
-                worst.phase_margin,
-                worst.corner
-            );
-            (cell.clone(), sized.figures_text(&command, &cell), summary)
+            let predicted = sized.figures_text(&command, &cell);
+            (cell, predicted, sized.summary())
         }
         Role::A3 => {
             let sized = Amp::size(role, targets, &tables)?;
             let cell = sized.build();
-            let worst = sized.worst();
-            let summary = format!(
-                "input pair {} x 10/1 um, Cc {:.0} fF, {:.1} uA at rest, least phase margin {:.1} deg at {}",
-                sized.input_fingers,
-                sized.cc.capacitance() * 1e15,
-                sized.quiescent() * 1e6,
-                worst.phase_margin,
-                worst.corner
-            );
-            (cell.clone(), sized.figures_text(&command, &cell), summary)
+            let predicted = sized.figures_text(&command, &cell);
+            (cell, predicted, sized.summary())
         }
     };
     let files = [

@@ -1102,6 +1102,32 @@ fn a_density_outside_the_sweep_or_garbled_is_refused() {
 }
 
 #[test]
+fn a_density_below_the_sweep_takes_the_weak_inversion_row() {
+    let table = typical_pfet();
+    let vds = table.corner.vdd / 2.0;
+    let first = table.sweep(2, 1)[0];
+    for density in [first.id_w * 0.5, first.id_w * 1e-3] {
+        let point = table.at_density_or_weak(1.0, density, vds).unwrap();
+        assert_eq!(
+            (point.gm_id, point.cgg_w, point.vgs),
+            (first.gm_id, first.cgg_w, first.vgs)
+        );
+    }
+    let inside = (first.id_w * table.sweep(2, 1)[1].id_w).sqrt();
+    assert_eq!(
+        table.at_density_or_weak(1.0, inside, vds).unwrap(),
+        table.at_density(1.0, inside, vds).unwrap()
+    );
+    for density in [0.0, -1e-12, f64::NAN, f64::INFINITY] {
+        assert!(table.at_density_or_weak(1.0, density, vds).is_err(), "{density}");
+    }
+    let length = table.at_density_or_weak(1.5, 1e-15, vds).unwrap_err().to_string();
+    assert!(length.contains("not a tabulated length"), "{length}");
+    let drain = table.at_density_or_weak(1.0, 1e-15, 0.3).unwrap_err().to_string();
+    assert!(drain.contains("not tabulated"), "{drain}");
+}
+
+#[test]
 fn the_large_size_coefficient_is_the_larger_pair() {
     let corners = raisize::limits::read_corners(&default_limits()).unwrap();
     let typical = corners.iter().find(|c| c.name == "tt").unwrap();

@@ -158,16 +158,7 @@ fn the_offset_sigma_lands_within_30_percent_of_40_seeds() {
 fn a1_input_capacitance_lands_within_30_percent_of_its_bench() {
     let predicted = predicted("a1");
     for corner in CORNERS {
-        let path = spec_folder().join("a1").join(corner).join("run.log");
-        let log = fs::read_to_string(&path).unwrap_or_else(|e| panic!("cannot read {}: {e}", path.display()));
-        let lines: Vec<&str> = log.lines().filter_map(|l| l.strip_prefix("input_cgg_ff = ")).collect();
-        let [text] = lines[..] else {
-            panic!("{}: {} lines of input_cgg_ff", path.display(), lines.len())
-        };
-        let measured: f64 = text
-            .trim()
-            .parse()
-            .unwrap_or_else(|_| panic!("{}: '{text}'", path.display()));
+        let measured = logged("a1", corner, "input_cgg_ff");
         let ratio = measured / predicted[&format!("{corner}.input_cap_ff")];
         assert!(
             within(ratio, BAND),

@@ -193,10 +193,11 @@ fn snap(nm: f64) -> Nm {
     ((nm / GRID as f64).floor() as Nm) * GRID
 }
 
-/// gm and Cgg of `w` um (total) by `l` um of `device` carrying `current`, at |VDS| = VDD/2.
-fn operating(tables: &CornerTables, device: Device, w: f64, l: f64, current: f64) -> Result<(f64, f64)> {
+/// gm and Cgg of `w` um (total) by `l` um of `device` carrying `current`, at |VDS| = VDD/2, in
+/// weak inversion below the tables' density at VGS = 0.
+pub(super) fn operating(tables: &CornerTables, device: Device, w: f64, l: f64, current: f64) -> Result<(f64, f64)> {
     let vds = tables.corner.vdd / 2.0;
-    let point = tables.table(device).at_density(l, current / w, vds)?;
+    let point = tables.table(device).at_density_or_weak(l, current / w, vds)?;
     Ok((point.gm_id * current, point.cgg_w * w))
 }
 
@@ -455,6 +456,21 @@ impl Amp {
             writeln!(text, "{c}.mirror_pole_mhz = {:.2}", p.mirror_pole * 1e-6).unwrap();
         }
         text
+    }
+
+    /// One line of the sizes and figures, for the command's report.
+    pub fn summary(&self) -> String {
+        let worst = self.worst();
+        format!(
+            "input pair {} x {}/{} um, Cc {:.0} fF, {:.1} uA at rest, least phase margin {:.1} deg at {}",
+            self.input_fingers,
+            um(INPUT_FINGER),
+            um(INPUT_L),
+            self.cc.capacitance() * 1e15,
+            self.quiescent() * 1e6,
+            worst.phase_margin,
+            worst.corner
+        )
     }
 
     pub fn input_area(&self) -> f64 {

@@ -4,10 +4,10 @@
 //!
 //! The main amplifier's PMOS pair folds into NMOS sinks and cascodes. A fast PMOS mirror turns the
 //! inverting side's branch into node A, which drives the PMOS output device, and a copy of the
-//! mirror's current drives the NMOS output device through its diode (push-pull). A diode on the
-//! output side's fold node takes the pair's excess when Y must sink more than the mirror gives,
-//! and a device on that diode's gate sinks a multiple of it from Y. The Miller capacitor sits in
-//! series with a resistor that moves its zero onto the output pole.
+//! mirror's current drives the NMOS output device through its diode (push-pull). A sink booster
+//! on node A feeds that diode more once the source device turns off, and a diode on the output
+//! side's fold node, with a device on its gate, sinks a multiple of the pair's excess from Y. The
+//! Miller capacitor sits in series with a resistor that moves its zero onto the output pole.
 //!
 //! The auxiliary amplifier is a PMOS pair with NMOS loads and a second stage, with a Miller
 //! capacitor across the second stage, so that it integrates X_F against VBIAS. Its output drives
@@ -18,11 +18,11 @@ use std::fmt::Write as _;
 
 use anyhow::{bail, ensure, Context, Result};
 
-use super::amp::{check_margin, compensation, gate_area, Targets};
+use super::amp::{check_margin, compensation, gate_area, operating, Targets};
 use crate::circuit::{Cell, Direction, MimCap, Mos, MosKind, NetId, Resistor, ResistorKind, Signal};
 use crate::layout::mos::terminals;
 use crate::pdk::Nm;
-use crate::sizing::tables::{CornerTables, Device, Table, VDS_LOW};
+use crate::sizing::tables::{CornerTables, Device, VDS_LOW};
 
 // LIMITS OF THE COMMAND
 pub const MAIN_AREA: f64 = 15.0; // um2, each device of the main pair
@@ -105,24 +105,6 @@ fn mos(kind: MosKind, (w, l): (Nm, Nm), fingers: u32) -> Mos {
     Mos { kind, w, l, fingers }
 }
 
-/// gm/ID and Cgg/W of `device` of tabulated length `l` carrying `id_w`. Below the density of the
-/// table's first row (VGS = 0) the device is in weak inversion, where gm/ID stays at that row's.
-fn point(tables: &CornerTables, device: Device, l: f64, id_w: f64, vds: f64) -> Result<(f64, f64)> {
-    let table: &Table = tables.table(device);
-    let length = table
-        .lengths
-        .iter()
-        .position(|&t| (t - l).abs() < 1e-6 * t)
-        .with_context(|| format!("{l} um is not a tabulated length"))?;
-    let vds_index = usize::from((vds - VDS_LOW).abs() > 1e-6);
-    let first = table.sweep(length, vds_index)[0];
-    if id_w < first.id_w {
-        return Ok((first.gm_id, first.cgg_w));
-    }
-    let p = table.at_density(l, id_w, vds)?;
-    Ok((p.gm_id, p.cgg_w))
-}
-
 /// Offset of a pair of devices of `area` um2 each from the coefficient `a_vt` in mV um, in V.
 fn pair_sigma(a_vt: f64, area: f64) -> f64 {
     SQRT_2 * a_vt * 1e-3 / area.sqrt()
@@ -183,6 +165,7 @@ impl Composite {
         let aux_area = a * (a + b) / variance;
         let load_area = b * (a + b) / variance;
         let finger = um(AUX_FINGER.0) * um(AUX_FINGER.1);
+        let load_finger = um(LOAD_FINGER.0) * um(LOAD_FINGER.1);
 
         let mut composite = Composite {
             targets,
@@ -191,7 +174,7 @@ impl Composite {
             rz,
             filter: Resistor::of(ResistorKind::ExtraHigh, FILTER_OHMS),
             aux_fingers: (aux_area / finger).ceil() as u32,
-            load_fingers: (load_area / finger).ceil() as u32,
+            load_fingers: (load_area / load_finger).ceil() as u32,
             predictions: Vec::new(),
         };
         for tables in corners {
@@ -229,81 +212,52 @@ impl Composite {
 
         // mirror gate: the diode, its mirror and the copy
         let top = mirror_current();
-        let (top_gm_id, top_cgg_w) = point(
-            tables,
-            Device::Pfet,
-            um(MIRROR.1),
-            top / um(MIRROR.0),
-            tables.corner.vdd / 2.0,
-        )?;
-        let mirror_pole = top_gm_id * top / (2.0 * PI * 3.0 * top_cgg_w * um(MIRROR.0));
+        let (top_gm, top_cgg) = operating(tables, Device::Pfet, um(MIRROR.0), um(MIRROR.1), top)?;
+        let mirror_pole = top_gm / (2.0 * PI * 3.0 * top_cgg);
 
         // fold node: the drains of the main pair, its sinks and the nulling pair, seen through
         // the cascode
-        let (cascode_gm_id, _) = point(
-            tables,
-            Device::Nfet,
-            um(CASCODE.1),
-            top / um(CASCODE.0),
-            tables.corner.vdd / 2.0,
-        )?;
-        let fold_pole = cascode_gm_id * top / (2.0 * PI * self.fold_cap());
+        let (cascode_gm, _) = operating(tables, Device::Nfet, um(CASCODE.0), um(CASCODE.1), top)?;
+        let fold_pole = cascode_gm / (2.0 * PI * self.fold_cap());
 
         // Half the signal passes the mirror, so its pole comes with a zero at twice its frequency.
         let lag = |pole: f64| (gbw / pole).atan().to_degrees();
         let phase_margin = 90.0 - lag(p2) + lag(zero) - lag(fold_pole) - lag(mirror_pole) + lag(2.0 * mirror_pole);
 
         let main_w = self.main_fingers as f64 * um(MAIN_FINGER.0);
-        let (_, main_cgg_w) = point(
-            tables,
-            Device::Pfet,
-            um(MAIN_FINGER.1),
-            tail_current() / 2.0 / main_w,
-            tables.corner.vdd / 2.0,
-        )?;
+        let (_, input_cap) = operating(tables, Device::Pfet, main_w, um(MAIN_FINGER.1), tail_current() / 2.0)?;
 
         // MAIN OFFSET AND NULLING RANGE
         let mismatch = &tables.mismatch;
         let main_area = main_w * um(MAIN_FINGER.1);
         let pair = pair_sigma(mismatch.a_vt(Device::Pfet)?, main_area);
-        let mirror = top_gm_id * top / gm1 * pair_sigma(mismatch.a_vt(Device::Pfet)?, um(MIRROR.0) * um(MIRROR.1));
+        let mirror = top_gm / gm1 * pair_sigma(mismatch.a_vt(Device::Pfet)?, um(MIRROR.0) * um(MIRROR.1));
         let sink_current = SINK_UNITS as f64 * UNIT_CURRENT;
         let sink_w = SINK_UNITS as f64 * um(NMOS_UNIT.0);
-        let (sink_gm_id, _) = point(tables, Device::Nfet, um(NMOS_UNIT.1), sink_current / sink_w, VDS_LOW)?;
-        let sinks =
-            sink_gm_id * sink_current / gm1 * pair_sigma(mismatch.a_vt_large(Device::Nfet)?, sink_w * um(NMOS_UNIT.1));
+        // The sinks sit near 0.1 V on their drains.
+        let sink_point = tables
+            .table(Device::Nfet)
+            .at_density(um(NMOS_UNIT.1), sink_current / sink_w, VDS_LOW)?;
+        let sinks = sink_point.gm_id * sink_current / gm1
+            * pair_sigma(mismatch.a_vt_large(Device::Nfet)?, sink_w * um(NMOS_UNIT.1));
         let main_sigma = (pair.powi(2) + mirror.powi(2) + sinks.powi(2)).sqrt();
         let null_current = NULL_UNITS as f64 * UNIT_CURRENT;
         let null_range = null_current / gm1;
 
         // AUXILIARY OFFSET AND LOOP
-        let finger = um(AUX_FINGER.0) * um(AUX_FINGER.1);
         let ratio = aux_ratio(tables)?;
-        let aux = pair_sigma(mismatch.a_vt_large(Device::Pfet)?, self.aux_fingers as f64 * finger);
-        let loads = ratio * pair_sigma(mismatch.a_vt_large(Device::Nfet)?, self.load_fingers as f64 * finger);
+        let aux = pair_sigma(mismatch.a_vt_large(Device::Pfet)?, self.aux_area());
+        let loads = ratio * pair_sigma(mismatch.a_vt_large(Device::Nfet)?, self.load_area());
         let offset_sigma = (aux.powi(2) + loads.powi(2)).sqrt();
         let aux_w = self.aux_fingers as f64 * um(AUX_FINGER.0);
-        let (aux_gm_id, _) = point(
-            tables,
-            Device::Pfet,
-            um(AUX_FINGER.1),
-            aux_current() / 2.0 / aux_w,
-            tables.corner.vdd / 2.0,
-        )?;
+        let (aux_gm, _) = operating(tables, Device::Pfet, aux_w, um(AUX_FINGER.1), aux_current() / 2.0)?;
         let null_w = NULL_PAIR.2 as f64 * um(NULL_PAIR.0);
-        let (null_gm_id, _) = point(
-            tables,
-            Device::Pfet,
-            um(NULL_PAIR.1),
-            null_current / 2.0 / null_w,
-            tables.corner.vdd / 2.0,
-        )?;
+        let (null_gm, _) = operating(tables, Device::Pfet, null_w, um(NULL_PAIR.1), null_current / 2.0)?;
         let miller = MimCap {
             w: AUX_MILLER.0,
             l: AUX_MILLER.1,
         };
-        let aux_crossover = aux_gm_id * aux_current() / 2.0 * (null_gm_id * null_current / 2.0 / gm1)
-            / (2.0 * PI * miller.capacitance());
+        let aux_crossover = aux_gm * (null_gm / gm1) / (2.0 * PI * miller.capacitance());
 
         Ok(Prediction {
             corner: tables.corner.name.clone(),
@@ -313,7 +267,7 @@ impl Composite {
             mirror_pole,
             fold_pole,
             phase_margin,
-            input_cap: main_cgg_w * main_w,
+            input_cap,
             main_sigma,
             null_range,
             offset_sigma,
@@ -361,6 +315,28 @@ impl Composite {
     /// Largest sink current of the mirror path, with the inverting branch at its whole sink.
     pub fn sink_limit(&self) -> f64 {
         SINK_GAIN as f64 * SINK_UNITS as f64 * UNIT_CURRENT
+    }
+
+    /// One line of the sizes and figures, for the command's report.
+    pub fn summary(&self) -> String {
+        let worst = self.worst();
+        format!(
+            "main pair {} x {}/{} um, aux pair {} x {}/{} um on loads {} x {}/{} um, Cc {:.0} fF, \
+             {:.1} uA at rest, least phase margin {:.1} deg at {}",
+            self.main_fingers,
+            um(MAIN_FINGER.0),
+            um(MAIN_FINGER.1),
+            self.aux_fingers,
+            um(AUX_FINGER.0),
+            um(AUX_FINGER.1),
+            self.load_fingers,
+            um(LOAD_FINGER.0),
+            um(LOAD_FINGER.1),
+            self.cc.capacitance() * 1e15,
+            self.quiescent() * 1e6,
+            worst.phase_margin,
+            worst.corner
+        )
     }
 
     pub fn main_area(&self) -> f64 {
@@ -555,35 +531,25 @@ fn aux_current() -> f64 {
 
 fn main_gm(tables: &CornerTables, fingers: u32) -> Result<f64> {
     let w = fingers as f64 * um(MAIN_FINGER.0);
-    let current = tail_current() / 2.0;
-    let (gm_id, _) = point(
-        tables,
-        Device::Pfet,
-        um(MAIN_FINGER.1),
-        current / w,
-        tables.corner.vdd / 2.0,
-    )?;
-    Ok(gm_id * current)
+    Ok(operating(tables, Device::Pfet, w, um(MAIN_FINGER.1), tail_current() / 2.0)?.0)
 }
 
 /// Both output devices at rest; the NMOS one through the mirror path.
 fn output_gm(tables: &CornerTables) -> Result<f64> {
     let current = SINK_GAIN as f64 * mirror_current();
-    let vds = tables.corner.vdd / 2.0;
     let source_w = SOURCE.2 as f64 * um(SOURCE.0);
-    let (source, _) = point(tables, Device::Pfet, um(SOURCE.1), current / source_w, vds)?;
+    let (source, _) = operating(tables, Device::Pfet, source_w, um(SOURCE.1), current)?;
     let sink_w = SINK_GAIN as f64 * um(SINK.0);
-    let (sink, _) = point(tables, Device::Nfet, um(SINK.1), current / sink_w, vds)?;
-    Ok((source + sink) * current)
+    let (sink, _) = operating(tables, Device::Nfet, sink_w, um(SINK.1), current)?;
+    Ok(source + sink)
 }
 
 /// gm of the aux loads over gm of the aux pair at the same current. Both sit in weak inversion,
 /// where gm/ID hardly depends on the size, so the ratio is read at one pair finger each and at
 /// the pair's length, the longest that the tables hold.
 fn aux_ratio(tables: &CornerTables) -> Result<f64> {
-    let density = aux_current() / 2.0 / um(AUX_FINGER.0);
-    let vds = tables.corner.vdd / 2.0;
-    let (pair, _) = point(tables, Device::Pfet, um(AUX_FINGER.1), density, vds)?;
-    let (load, _) = point(tables, Device::Nfet, um(AUX_FINGER.1), density, vds)?;
+    let (w, l, current) = (um(AUX_FINGER.0), um(AUX_FINGER.1), aux_current() / 2.0);
+    let (pair, _) = operating(tables, Device::Pfet, w, l, current)?;
+    let (load, _) = operating(tables, Device::Nfet, w, l, current)?;
     Ok(load / pair)
 }

@@ -175,6 +175,16 @@ impl Table {
     /// The figures of a device of tabulated length `l` that carries `id_w` amperes per um at
     /// |VDS| = `vds`, interpolated in log ID/W between the VGS steps that bracket it.
     pub fn at_density(&self, l: f64, id_w: f64, vds: f64) -> Result<Point> {
+        self.density_lookup(l, id_w, vds, false)
+    }
+
+    /// As [`Table::at_density`], but a density below the one at VGS = 0 takes that row's figures:
+    /// the device is then in weak inversion, where gm/ID and Cgg/W hardly move.
+    pub fn at_density_or_weak(&self, l: f64, id_w: f64, vds: f64) -> Result<Point> {
+        self.density_lookup(l, id_w, vds, true)
+    }
+
+    fn density_lookup(&self, l: f64, id_w: f64, vds: f64, weak_below: bool) -> Result<Point> {
         let query = format!(
             "{} uA/um at L = {l} um, |VDS| = {vds} V in the {} {} table",
             id_w * 1e6,
@@ -196,7 +206,10 @@ impl Table {
             "{query}: above {:.4} uA/um, the density at VGS = VDD",
             last.id_w * 1e6
         );
-        ensure!(id_w >= rows[0].id_w, "{query}: below the density at VGS = 0");
+        ensure!(
+            weak_below || id_w >= rows[0].id_w,
+            "{query}: below the density at VGS = 0"
+        );
         let above = rows.iter().position(|r| r.id_w >= id_w).unwrap();
         let point = if above == 0 {
             point_of(&rows[0])
