@@ -1,8 +1,8 @@
 A1 and A3
 =========
 
-A1 holds the summing node X at VBIAS through M3, and A3 holds the dump node D at VBIAS as a
-follower. A1 is an offset-stabilised composite of a fast main amplifier and a slow auxiliary
+A1 holds the summing node X at VBIAS through M3, and A3 is the follower of VBIAS meant for the
+dump node D. A1 is an offset-stabilised composite of a fast main amplifier and a slow auxiliary
 amplifier. A3 is the folded amplifier that the first A1 also was. Both are sized by
 ``raisize amp`` from the device tables in ``build/tables``:
 
@@ -61,7 +61,10 @@ left saturation at sf_cold. It moves the main amplifier's offset over its tail c
 by the main pair's gm, 42 mV to 55 mV either way by the hand model. That is above five sigma of
 the main amplifier's offset with its mirror and sinks, 32 mV to 34 mV. The mirror of 0.5 um2 a
 device gives most of it. ``raisize amp`` refuses a main pair whose nulling range falls below five
-sigma at some corner and names the corner (5 um2 is refused at sf_cold).
+sigma at some corner and names the corner (5 um2 is refused at sf_cold). At ff and 125 C, on
+either supply, the main amplifier's offset lies outside that range, the aux output rests at
+ground, and A1 misses its offset, current, range, sink and injection rows there (and
+``a1_windup_x_out`` on the low supply) when its benches are run at that crossing outside CI.
 
 The auxiliary amplifier reads X_F against VBIAS with a PMOS pair of 25 fingers of 10/8 um (2000 um2
 a device) on NMOS loads of 18 fingers of 4/20 um (1440 um2), with one long PMOS of 0.42/20 um as its
@@ -247,7 +250,7 @@ loop). VBIAS is the stack of today in every bench.
      - 27.0
      - 28.6
      - 28.7
-   * - loop phase margin, degrees
+   * - loop phase margin, no current through M3, degrees
      - at least 40
      - 65.7
      - 82.9
@@ -327,7 +330,10 @@ than the plan's 40 mV at fs_cold, ss_hot and sf_cold. The bias-circuit work re-s
 Loop
 ~~~~
 
-Inside its loop A1 keeps 52.1 degrees (ff_cold) to 82.9 degrees (ss_hot), against the row's 40.
+With no current through M3, A1 keeps 52.1 degrees (ff_cold) to 82.9 degrees (ss_hot) inside its
+loop, against the row's 40. With current forced into X (a copy of the loop bench, outside CI) the
+margin falls below 40 degrees at sf_cold (15 uA) and ff_cold (25 uA), although the loop stays
+stable.
 The plan's table of three poles, with the probe's GBW reading (12.6 MHz), the predicted p2
 (75.6 MHz), R3 (4.962 kOhm) and C_X of 386.5 fF plus the main pair's Cgg (416 fF) gives
 71.5 degrees at tt against 65.7 degrees measured, and a crossover of 12.2 MHz against 15.0 MHz.
@@ -584,7 +590,8 @@ the generator and of a hand-written composite, and their decks are not kept.
        the main amplifier
    * - 3: this note, mirror ratio 6, Cc 538 fF, 8.9 kOhm, sink booster
      - 14.6 MHz to 24.2 MHz, 65.7 to 97.1 degrees
-     - Kept. On its schematic it meets A1's other rows except the wind-up rows
+     - Kept. On its schematic it meets A1's other rows except the wind-up rows at the five
+       corners
 
 Three attempts miss the row, so it stays on the pending list with the best figure of the kept
 design, 14.6 MHz at ss_hot. The output pole is the limit. At 7.5 uA the two output devices give
@@ -602,6 +609,18 @@ input pair sized for the offset row. The composite replaced it, and its figures 
 the record of the first three attempts at ``a1_gbw``. They come from ``signoff run
 signoff/schmitt.toml`` in ``.ci/run`` on a clean clone of main at 974fb2b (2026-12-25), and the
 loop-gain figures from ``make study-gbw`` on the tree of the same commit, outside CI.
+
+A3 does not hold D at VBIAS once the ladders carry IREF into or out of D. Its phase margin below
+is read at the first unity crossing, with no DC load on D and the loop broken at A3's input by an
+inductor, which also takes A3's own input capacitance off D. A3's loop gain has a resonance above
+the crossover that crosses unity again at ff_cold with no DC load, and at every corner once D
+carries the ladders' current, so the follower oscillates while it sources IREF. The sink path is
+a copy of the mirror's current, so A3 sinks more than its rest current only with a large input.
+While it sinks IREF, D therefore stands far above VBIAS. ``a3_sink_current`` holds as its row
+defines it, with 200 mV of overdrive. With the landed A1, A3, divider and M3, ideal references and
+an ideal comparator, D stands above VBIAS at the DC rising trips and puts them outside the trip
+row. At ff and 125 C A3's offset without mismatch falls outside its row as well. These cases ran
+on copies of the project's benches and on decks that are not kept.
 
 Circuit
 ~~~~~~~
@@ -815,7 +834,7 @@ of VBIAS. The offset benches run each amplifier as a follower of VBIAS.
      - 1.25
      - 1.30
      - 1.24
-   * - phase margin, degrees
+   * - phase margin at the first crossing, no DC load on D, degrees
      - at least 60
      - 90.7
      - 92.3
@@ -877,11 +896,12 @@ gm and gds did not reproduce either bench (it put both crossovers near 100 MHz),
 taken. Tying the copy's gate to a DC copy of the mirror's gate, which removes the sink's feed-
 forward, raised the GBW at tt from 5.36 to 6.10 MHz in A1 and from 2.45 to 3.28 MHz in A3, so the
 feed-forward is not the cause either. The phase margin is within 4.4 degrees for A1 and 28 to 43
-degrees above the prediction for A3, so the hand model is far too cautious for A3 and makes its
-capacitor 5.6 pF. A1's input device has 977 fF to 1085 fF of Cgg in the bench's operating point
-(``a1.input_cgg_ff``) against 1214 fF to 1364 fF predicted, because the tables hold the bulk at the
-source. The current at rest is 12% to 18% below the design sum for A1, because the sinks run just
-below saturation, and the gate area is checked against the netlist in ``tests/amp.rs``.
+degrees above the prediction for A3, so at the first crossing the hand model is far too cautious
+for A3 and makes its capacitor 5.6 pF. A1's input device has 977 fF to 1085 fF of Cgg in the
+bench's operating point (``a1.input_cgg_ff``) against 1214 fF to 1364 fF predicted, because the
+tables hold the bulk at the source. The current at rest is 12% to 18% below the design sum for
+A1, because the sinks run just below saturation, and the gate area is checked against the netlist
+in ``tests/amp.rs``.
 
 Each row is held on the schematic by its ``ROW/schematic`` item. The rows themselves stay on the
 pending list until the amplifiers are laid out.

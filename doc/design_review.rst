@@ -29,8 +29,10 @@ means that the part the finding concerns does not exist; that part has its row o
      - The dump terminals go to a node D of their own, held at VBIAS by the buffer A3, which
        sources and sinks at least IREF.
      - The divider cell ``mocd3`` has sum and dump as separate ports, and the divider bench
-       measures the split with both held by their own sources. A3 and the bench figure of the
-       VBIAS change between the two states are not built yet (``unbuilt:cell:schmitt3``).
+       measures the split with both held by their own sources. The landed A3 does not meet the
+       fix, because it oscillates while it sources IREF and lets D rise while it sinks it
+       (``doc/amp.rst``, ``schmitt:spec:a3_phase_margin``). The bench figure of the VBIAS change
+       between the two states is not built yet (``unbuilt:cell:schmitt3``).
    * - R3, a plain reference mirror misses the trip budget
      - high
      - VDS-matched references: the reference current runs through a replica of the enabled
@@ -429,16 +431,18 @@ run and what it shows.
        at 4.5 ns, for an epsilon of 4.2% at ss_hot.
      - Partly met. The composite's Miller zero is nulled by a resistor, and the row
        ``a1_loop_phase_margin`` (``benches/amp_a1_loop.sp``, 386.5 fF at X, 600 fF at Y) reads
-       52.1 to 82.9 degrees (``.ci/run`` at a47367f). The plan's three poles with the probe's
-       GBW, the predicted p2, R3 and C_X give 71.5 degrees at tt against 65.7 measured, which
-       ``tests/predicted.rs`` holds within 10 degrees. The composite's GBW is 14.6 MHz to
-       24.2 MHz open loop and 8.5 MHz to 17.0 MHz read in its loop, against the 29 MHz that the
-       budget takes at ss_hot, so the opening row's A1 share is missed (epsilon 5.9% to 19.0% at
-       1 MHz at ss_hot in ``make study-epsilon``, ``doc/amp.rst``). ``a1_gbw`` stays pending after
-       three attempts with the composite. ``unbuilt:study:gbw`` stays open, because the hand
-       model of the GBW lands 30% to 47% above the probe. The pending rows are
-       ``schmitt:spec:a1_gbw``, ``schmitt:spec:a1_gbw/schematic``, ``schmitt:spec:opening_error``,
-       ``unbuilt:study:gbw`` and ``unbuilt:fault:cc_quadrupled``.
+       52.1 to 82.9 degrees with no current through M3 (``.ci/run`` at a47367f). With current
+       forced into X it falls below 40 degrees at sf_cold (15 uA) and ff_cold (25 uA). The plan's
+       three poles with the probe's GBW, the predicted p2, R3 and C_X give 71.5 degrees at tt
+       against 65.7 measured, which ``tests/predicted.rs`` holds within 10 degrees. The
+       composite's GBW is 14.6 MHz to 24.2 MHz open loop and 8.5 MHz to 17.0 MHz read in its
+       loop, against the 29 MHz that the budget takes at ss_hot, so the opening row's A1 share is
+       missed (epsilon 5.9% to 19.0% at 1 MHz at ss_hot in ``make study-epsilon``,
+       ``doc/amp.rst``). ``a1_gbw`` stays pending after three attempts with the composite.
+       ``unbuilt:study:gbw`` stays open, because the hand model of the GBW lands 30% to 47% above
+       the probe. The pending rows are ``schmitt:spec:a1_gbw``,
+       ``schmitt:spec:a1_gbw/schematic``, ``schmitt:spec:opening_error``, ``unbuilt:study:gbw``
+       and ``unbuilt:fault:cc_quadrupled``.
    * - R29, the aux integrator settles on the clipped mean of X
      - high
      - A clamp from Y to X keeps A1 in its range to 2.5 IREF. It is a diode-connected
