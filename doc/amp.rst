@@ -455,7 +455,7 @@ are listed misses (``the_design_lands_within_30_percent_of_the_prediction`` and
 ``a_halved_capacitor_lands_outside_30_percent``), and ``unbuilt:study:gbw`` stays open. The pair's
 gm is as the tables give it (63.5 uS at tt). Less of it reaches the capacitor. The fold node
 loses part of the signal to the pair's own conductance at L = 0.5 um and to the nulling pair,
-against a cascode of 1.25 uA, and the mirror's output device sits at |VDS| of 0.18 V to 0.24 V,
+against a cascode of 1.25 uA, and the mirror's output device sits at \|VDS\| of 0.18 V to 0.24 V,
 where it passes 70% to 81% of its side's signal (operating points read in a trial with plain
 ngspice). At ss_hot both losses are largest. In its loop
 the crossover (10.9 MHz to 15.6 MHz) lies above the GBW reading, because the nulling zero lifts
@@ -508,7 +508,7 @@ which over R3 is 0.3 uA to 0.6 uA of trip shift (a trial with the nulling pair's
 operating point, with plain ngspice on the design of this note). No CI transient is long enough
 for the aux to follow, so the block's slow-ramp bench will see this shift. It is far above the
 trip budget's 0.10 LSB for A1 and A2. The shift is node A's own resistance, because the mirror's
-output device works at low |VDS|. In a trial, a cascode diode of 0.42/16 um and a source device
+output device works at low \|VDS\|. In a trial, a cascode diode of 0.42/16 um and a source device
 of 4 x 5/0.5 um roughly halved it (1.1, 1.8 and 0.8 mV), raised the open-loop GBW to 19.3 MHz to
 29.8 MHz with 65 degrees or more and kept 60 degrees inside the loop, but took 25.9 uA at rest at
 sf_cold, too close to the row to take.
