@@ -64,7 +64,8 @@ device gives most of it. ``raisize amp`` refuses a main pair whose nulling range
 sigma at some corner and names the corner (5 um2 is refused at sf_cold). At ff and 125 C, on
 either supply, the main amplifier's offset lies outside that range, the aux output rests at
 ground, and A1 misses its offset, current, range, sink and injection rows there (and
-``a1_windup_x_out`` on the low supply) when its benches are run at that crossing outside CI.
+``a1_windup_x_out`` on the low supply), in copies of its benches run at that crossing on the
+netlists of 4ebe26b (2026-12-26, outside CI).
 
 The auxiliary amplifier reads X_F against VBIAS with a PMOS pair of 25 fingers of 10/8 um (2000 um2
 a device) on NMOS loads of 18 fingers of 4/20 um (1440 um2), with one long PMOS of 0.42/20 um as its
@@ -331,9 +332,9 @@ Loop
 ~~~~
 
 With no current through M3, A1 keeps 52.1 degrees (ff_cold) to 82.9 degrees (ss_hot) inside its
-loop, against the row's 40. With current forced into X (a copy of the loop bench, outside CI) the
-margin falls below 40 degrees at sf_cold (15 uA) and ff_cold (25 uA), although the loop stays
-stable.
+loop, against the row's 40. With current forced into X the margin falls below 40 degrees at
+sf_cold (15 uA) and ff_cold (25 uA), although the loop stays stable (a copy of the loop bench on
+the netlists of 4ebe26b, 2026-12-26, outside CI).
 The plan's table of three poles, with the probe's GBW reading (12.6 MHz), the predicted p2
 (75.6 MHz), R3 (4.962 kOhm) and C_X of 386.5 fF plus the main pair's Cgg (416 fF) gives
 71.5 degrees at tt against 65.7 degrees measured, and a crossover of 12.2 MHz against 15.0 MHz.
@@ -620,7 +621,8 @@ While it sinks IREF, D therefore stands far above VBIAS. ``a3_sink_current`` hol
 defines it, with 200 mV of overdrive. With the landed A1, A3, divider and M3, ideal references and
 an ideal comparator, D stands above VBIAS at the DC rising trips and puts them outside the trip
 row. At ff and 125 C A3's offset without mismatch falls outside its row as well. These cases ran
-on copies of the project's benches and on decks that are not kept.
+on the netlists of 4ebe26b (2026-12-26, outside CI), in copies of the project's benches and in
+decks that are not kept.
 
 Circuit
 ~~~~~~~

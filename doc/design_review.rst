@@ -432,7 +432,8 @@ run and what it shows.
      - Partly met. The composite's Miller zero is nulled by a resistor, and the row
        ``a1_loop_phase_margin`` (``benches/amp_a1_loop.sp``, 386.5 fF at X, 600 fF at Y) reads
        52.1 to 82.9 degrees with no current through M3 (``.ci/run`` at a47367f). With current
-       forced into X it falls below 40 degrees at sf_cold (15 uA) and ff_cold (25 uA). The plan's
+       forced into X it falls below 40 degrees at sf_cold (15 uA) and ff_cold (25 uA), in a copy
+       of the loop bench on the netlists of 4ebe26b (outside CI, ``doc/amp.rst``). The plan's
        three poles with the probe's GBW, the predicted p2, R3 and C_X give 71.5 degrees at tt
        against 65.7 measured, which ``tests/predicted.rs`` holds within 10 degrees. The
        composite's GBW is 14.6 MHz to 24.2 MHz open loop and 8.5 MHz to 17.0 MHz read in its
